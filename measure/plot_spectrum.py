@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------------------
+# plot_spectrum.py  output spectrum of a tone record
+# ------------------------------------------------------------------------------
+"""usage: python3 -m measure.plot_spectrum RUN_FOLDER PNG [TITLE]"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from measure.spectrum import BAND_BINS, RECORD, hann, power_spectrum, sndr_db
+
+CLOCK_HZ = 320e6
+
+
+def main(arguments):
+    if len(arguments) < 2:
+        sys.exit(__doc__)
+    folder, target = Path(arguments[0]), Path(arguments[1])
+    title = arguments[2] if len(arguments) > 2 else "Output spectrum"
+    codes = np.loadtxt(folder / "codes.txt")
+    power = power_spectrum(codes)
+    full_scale = (np.sum(hann(RECORD)) / 2) ** 2
+    frequency = np.arange(len(power)) * CLOCK_HZ / RECORD
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.semilogx(frequency[1:] / 1e6, 10 * np.log10(power[1:] / full_scale + 1e-20),
+                  marker=".", linewidth=0.8)
+    axes.axvline(BAND_BINS * CLOCK_HZ / RECORD / 1e6, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("Frequency (MHz)")
+    axes.set_ylabel("Power (dBFS, Hann)")
+    axes.set_title("%s, SNDR %.1f dB in 10 MHz" % (title, sndr_db(codes)), fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+    print("wrote %s" % target)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
