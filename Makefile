@@ -17,6 +17,7 @@ build: tables
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/tables
+	$(PYTHON) sizing/delay.py --out build/tables
 
 # ------------------------------------------------------------------------------
 # Tests and benches

@@ -7,7 +7,7 @@ tone: whole modulator, -6 dBFS at 2.5 MHz
 .include $ROOT/circuits/stork_delta.sp
 
 .param vcm=0.65 vrefp=0.75 vrefn=0.55 period=3.125n
-.param amplitude=0.125 frequency=2.5meg
+.param amplitude=0.25 frequency=2.5meg
 
 * ------------------------------------------------------------------------------
 * Supply, references and bias
@@ -44,9 +44,20 @@ ct4 t4 0 10f
 ct5 t5 0 10f
 ct6 t6 0 10f
 
+* Start every comparator resolved, so that every DAC unit has one switch on
+* at the operating point.
+.nodeset v(xdut.xquant.xcmp1.q)=0 v(xdut.xquant.xcmp1.qb)=1.0 v(xdut.xquant.xcmp1.spos)=0 v(xdut.xquant.xcmp1.sneg)=1.0
+.nodeset v(xdut.xquant.xcmp2.q)=0 v(xdut.xquant.xcmp2.qb)=1.0 v(xdut.xquant.xcmp2.spos)=0 v(xdut.xquant.xcmp2.sneg)=1.0
+.nodeset v(xdut.xquant.xcmp3.q)=0 v(xdut.xquant.xcmp3.qb)=1.0 v(xdut.xquant.xcmp3.spos)=0 v(xdut.xquant.xcmp3.sneg)=1.0
+.nodeset v(xdut.xquant.xcmp4.q)=0 v(xdut.xquant.xcmp4.qb)=1.0 v(xdut.xquant.xcmp4.spos)=0 v(xdut.xquant.xcmp4.sneg)=1.0
+.nodeset v(xdut.xquant.xcmp5.q)=0 v(xdut.xquant.xcmp5.qb)=1.0 v(xdut.xquant.xcmp5.spos)=0 v(xdut.xquant.xcmp5.sneg)=1.0
+.nodeset v(xdut.xquant.xcmp6.q)=0 v(xdut.xquant.xcmp6.qb)=1.0 v(xdut.xquant.xcmp6.spos)=0 v(xdut.xquant.xcmp6.sneg)=1.0
+.nodeset v(xdut.xquant.xcmp7.q)=0 v(xdut.xquant.xcmp7.qb)=1.0 v(xdut.xquant.xcmp7.spos)=0 v(xdut.xquant.xcmp7.sneg)=1.0
+
 .save v(clk) v(xdut.ck) v(xdut.outp) v(xdut.outn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .save i(vdd) i(vsupcm) i(vsupp) i(vsupn) v(vdd) v(ibias)
-.tran 10p 945n 0 20p
+.tran 10p 945n 0 100p
 
 .control
 run
@@ -56,6 +67,7 @@ let total = supply + biasing
 meas tran power_w avg total from=137.5n to=937.5n
 let power_mw = power_w * 1000
 echo "power_mw = $&power_mw"
+wrdata states.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 wrdata modulator.txt v(clk) v(xdut.ck) v(xdut.outp) v(xdut.outn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 .endc
 .end

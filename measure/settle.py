@@ -23,32 +23,42 @@ FINAL_WINDOW = 0.3e-9
 def settling(time, clk, current):
     """Settling time and current centroid, both from the clk edge that caused the step.
 
-    The final value is the mean over the last FINAL_WINDOW of the record. The step
-    starts where the current first leaves the initial value by more than 1% of the
-    step; its clock edge is the last clk rising edge before that.
+    The final value is the mean over the last FINAL_WINDOW of the record. The
+    deciding edge is the last clk rising edge ahead of which the current still
+    lay more than half the step away from the final value, and the initial value
+    is the mean over FINAL_WINDOW just before that edge.
     """
-    initial = current[0]
     final = np.mean(current[time >= time[-1] - FINAL_WINDOW])
-    step = final - initial
-    if abs(final) <= 0 or abs(step) < 0.1 * abs(final):
-        raise MeasurementError("the record holds no full-scale step")
-    moved = np.nonzero(np.abs(current - initial) > TOLERANCE * abs(step))[0]
-    start = time[moved[0]]
     edges = rising_crossings(time, clk, 0.5 * np.max(clk))
-    edges = edges[edges < start]
+    edges = edges[edges > time[0] + FINAL_WINDOW]
     if len(edges) == 0:
-        raise MeasurementError("no clk edge before the step")
-    edge = edges[-1]
-    outside = np.nonzero(np.abs(current - final) > TOLERANCE * abs(final))[0]
-    if time[outside[-1]] >= time[-1] - FINAL_WINDOW:
-        raise MeasurementError("the current has not settled by the end of the record")
+        raise MeasurementError("the record holds no clk edge")
+
+    def before(edge):
+        return np.mean(current[(time >= edge - FINAL_WINDOW) & (time < edge)])
+
+    levels = np.array([before(edge) for edge in edges])
+    away = np.nonzero(np.abs(levels - final) > 0.5 * np.abs(levels - final).max())[0]
+    if abs(final) <= 0 or len(away) == 0:
+        raise MeasurementError("the record holds no step")
+    edge, initial = edges[away[-1]], levels[away[-1]]
+    step = final - initial
+    if abs(step) < 0.1 * abs(final):
+        raise MeasurementError("the record holds no full-scale step")
+
+    after_edge = time >= edge
+    outside = np.nonzero(after_edge & (np.abs(current - final) > TOLERANCE * abs(final)))[0]
+    if len(outside) == 0:
+        raise MeasurementError("the current never leaves its final band after the edge")
     last = outside[-1]
+    if time[last] >= time[-1] - FINAL_WINDOW:
+        raise MeasurementError("the current has not settled by the end of the record")
+
     # interpolate the last exit from the band
     band = TOLERANCE * abs(final)
-    before, after = abs(current[last] - final), abs(current[last + 1] - final)
-    fraction = (before - band) / (before - after) if before != after else 0.0
+    previous, following = abs(current[last] - final), abs(current[last + 1] - final)
+    fraction = (previous - band) / (previous - following) if previous != following else 0.0
     exit_time = time[last] + fraction * (time[last + 1] - time[last])
-    after_edge = time >= edge
     remaining = (final - current[after_edge]) / step
     centroid = np.trapezoid(remaining, time[after_edge])
     return exit_time - edge, centroid

@@ -196,24 +196,31 @@ R_IN = 10e3
 TS = 1.0 / FS_HZ
 
 
-def components(coefficients, swing1=0.25, swing2=0.25, r_feedback=2.5e3):
-    """R and C values for volts-per-unit state scales swing1 and swing2."""
+def components(coefficients, swing1=0.6, swing2=0.4, fast_ratio=1.0 / 3.0, summer_gain=1.0):
+    """R and C values for volts-per-unit state scales swing1 and swing2.
+
+    The fast unit current is fast_ratio of the main one, which sets R_F from k0.
+    summer_gain is the summer's closed-loop gain against its resistor ratio; R_F
+    is drawn larger by its inverse, which keeps every summer coefficient in ratio.
+    """
     c = coefficients
+    unit = V_FS / (LEVELS * R_IN)
+    fast_unit = fast_ratio * unit
+    r_feedback = FS_Q * c["k0"] / (LEVELS * fast_unit)
     c1 = V_FS * TS / (swing1 * R_IN)
-    r12_c2 = swing1 * TS / swing2
     c2 = c1
     return {
         "R_in": R_IN,
         "C1": c1,
         "R_g": swing2 * R_IN / (c["g"] * V_FS),
         "C2": c2,
-        "R_12": r12_c2 / c2,
-        "R_F": r_feedback,
+        "R_12": swing1 * TS / (swing2 * c2),
+        "R_F": r_feedback / summer_gain,
         "R_c1": r_feedback * swing1 / (FS_Q * c["a1"]),
         "R_c2": r_feedback * swing2 / (FS_Q * c["a2"]),
         "R_b": r_feedback * V_FS / (FS_Q * c["b0"]),
-        "I_u": V_FS / (LEVELS * R_IN),
-        "I_uf": FS_Q * c["k0"] / (LEVELS * r_feedback),
+        "I_u": unit,
+        "I_uf": fast_unit,
     }
 
 
@@ -226,6 +233,7 @@ def main():
     parser.add_argument("--alpha", type=float, default=0.17)
     parser.add_argument("--alphas", type=float, nargs="+", default=[0.13, 0.17, 0.22])
     parser.add_argument("--rcs", type=float, nargs="+", default=[0.80, 1.0, 1.235])
+    parser.add_argument("--summer-gain", type=float, default=1.0)
     arguments = parser.parse_args()
 
     coefficients = design(arguments.alpha)
@@ -246,6 +254,9 @@ def main():
 
     peaks = state_peaks(coefficients)
     print("\nstate peaks at -2 dBFS: x1 %.3f, x2 %.3f" % tuple(peaks))
+    print("\ncomponents")
+    for name, value in components(coefficients, summer_gain=arguments.summer_gain).items():
+        print("  %-5s = %.4g" % (name, value))
 
 
 if __name__ == "__main__":

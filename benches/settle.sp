@@ -1,0 +1,85 @@
+settle: quantizer driving the main DAC, full-scale step
+* ------------------------------------------------------------------------------
+* settle.sp  DAC current settling after the deciding clock edge
+* ------------------------------------------------------------------------------
+.include $ROOT/circuits/quantizer.sp
+
+.param vcm=0.65 vrefp=0.75 vrefn=0.55 period=3.125n step_at=5.5n
+
+* ------------------------------------------------------------------------------
+* Supply, references, bias and clock
+* ------------------------------------------------------------------------------
+vdd     vdd     0 {vdd}
+vrp     vrefp   0 {vrefp}
+vrn     vrefn   0 {vrefn}
+ibias   vdd     ibias 20u
+vclk    clksrc  0 pulse(0 {vdd} {period/2} 40p 40p {period/2-40p} {period})
+rclk    clksrc  clk 100
+
+xbias   ibias vbn vbp vbnc vbpc vdd 0 bias
+xclock  clk ck ckd vdd 0 clock_tree
+xref    vrefp vrefn vg1p vg1n vgp vgn vbdac vbcdac vbfast vbcfast vbn vdd 0 dac_ref
+
+* ------------------------------------------------------------------------------
+* Quantizer input steps from code 0 to code 7 through the summer's impedance
+* ------------------------------------------------------------------------------
+vinp    inpsrc  0 pwl(0 {vcm-0.1} {step_at} {vcm-0.1} {step_at+50p} {vcm+0.1})
+vinn    innsrc  0 pwl(0 {vcm+0.1} {step_at} {vcm+0.1} {step_at+50p} {vcm-0.1})
+rinp    inpsrc  inp 500
+rinn    innsrc  inn 500
+
+xquant  inp inn vrefp vrefn ck ckd
++       d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6
++       df0 df1 df2 df3 df4 df5 df6 dfb0 dfb1 dfb2 dfb3 dfb4 dfb5 dfb6
++       t0 t1 t2 t3 t4 t5 t6 vbn vdd 0 quantizer
+
+* ------------------------------------------------------------------------------
+* Both DACs, cancellation wired as at the top level
+* ------------------------------------------------------------------------------
+xdac    mainp mainn d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6
++       db0 db1 db2 db3 db4 db5 db6 d0 d1 d2 d3 d4 d5 d6 vbdac vbcdac 0 dac_main
+xfast   fastp fastn df0 df1 df2 df3 df4 df5 df6 dfb0 dfb1 dfb2 dfb3 dfb4 dfb5 dfb6
++       dfb0 dfb1 dfb2 dfb3 dfb4 dfb5 dfb6 df0 df1 df2 df3 df4 df5 df6 vbfast vbcfast 0 dac_fast
+
+* virtual grounds, held at vcm
+vmp     mainp   vgmp 0
+vmn     mainn   vgmn 0
+rmp     vgmp    vcmn 50
+rmn     vgmn    vcmn 50
+cmp     vgmp    0 1p
+cmn     vgmn    0 1p
+vfp     fastp   vcmn 0
+vfn     fastn   vcmn 0
+vcmsrc  vcmn    0 {vcm}
+vg1p    vg1p    0 {vcm}
+vg1n    vg1n    0 {vcm}
+vgp     vgp     0 {vcm}
+vgn     vgn     0 {vcm}
+
+ct0 t0 0 10f
+ct1 t1 0 10f
+ct2 t2 0 10f
+ct3 t3 0 10f
+ct4 t4 0 10f
+ct5 t5 0 10f
+ct6 t6 0 10f
+
+* Start every comparator resolved at code 0, so that every unit has one switch
+* on at the operating point.
+.nodeset v(xquant.xcmp1.q)=0 v(xquant.xcmp1.qb)=1.2 v(xquant.xcmp1.spos)=0 v(xquant.xcmp1.sneg)=1.2
+.nodeset v(xquant.xcmp2.q)=0 v(xquant.xcmp2.qb)=1.2 v(xquant.xcmp2.spos)=0 v(xquant.xcmp2.sneg)=1.2
+.nodeset v(xquant.xcmp3.q)=0 v(xquant.xcmp3.qb)=1.2 v(xquant.xcmp3.spos)=0 v(xquant.xcmp3.sneg)=1.2
+.nodeset v(xquant.xcmp4.q)=0 v(xquant.xcmp4.qb)=1.2 v(xquant.xcmp4.spos)=0 v(xquant.xcmp4.sneg)=1.2
+.nodeset v(xquant.xcmp5.q)=0 v(xquant.xcmp5.qb)=1.2 v(xquant.xcmp5.spos)=0 v(xquant.xcmp5.sneg)=1.2
+.nodeset v(xquant.xcmp6.q)=0 v(xquant.xcmp6.qb)=1.2 v(xquant.xcmp6.spos)=0 v(xquant.xcmp6.sneg)=1.2
+.nodeset v(xquant.xcmp7.q)=0 v(xquant.xcmp7.qb)=1.2 v(xquant.xcmp7.spos)=0 v(xquant.xcmp7.sneg)=1.2
+
+.save v(clk) i(vmp) i(vmn)
+.tran 5p 10.6n 0 20p
+
+.control
+run
+let idac = i(vmp) - i(vmn)
+wrdata settle.txt v(clk) idac
+.endc
+.end

@@ -1,0 +1,63 @@
+* ------------------------------------------------------------------------------
+* clock_tree.sp  latch clock ck and retiming pulse ckd
+* ------------------------------------------------------------------------------
+
+.subckt clock_tree clk ck ckd vdd vss
+
+* input buffer
+xm1n    nclk   clk    vss    vss   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ 13 fF on the 100 Ohm clock source
+xm1p    nclk   clk    vdd    vdd   sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u      $ twice the NMOS
+
+* ck driver
+xm2n    ck     nclk   vss    vss   sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u      $ FO3 into 7 latch tails and precharge gates, 45 fF
+xm2p    ck     nclk   vdd    vdd   sg13_lv_pmos w=12u l=0.13u ng=1 as=3.48p ad=3.48p ps=24.6u pd=24.6u     $ twice the NMOS
+
+* ------------------------------------------------------------------------------
+* Pulse start
+* ------------------------------------------------------------------------------
+
+* ckd rises seven L 0.13 stages after nclk, so that it tracks the latch decision
+* over the corners. Long-channel stages were slower at 125 C than at -40 C, unlike the latch.
+xmd1n   dl1    nclk   vss    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ FO2 chain, 35 ps a stage at tt
+xmd1p   dl1    nclk   vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ twice the NMOS
+xmd2n   dl2    dl1    vss    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ delay stage
+xmd2p   dl2    dl1    vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ delay stage
+xmd3n   dl3    dl2    vss    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ delay stage
+xmd3p   dl3    dl2    vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ delay stage
+xmd4n   dl4    dl3    vss    vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ FO7 into dl5 sets 65 ps of decision margin, tt
+xmd4p   dl4    dl3    vdd    vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ twice the NMOS
+xmd5n   dl5    dl4    vss    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ FO4 into the pulse gate
+xmd5p   dl5    dl4    vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ twice the NMOS
+
+* ------------------------------------------------------------------------------
+* Pulse end
+* ------------------------------------------------------------------------------
+
+* The pulse must end before ck falls and the latch resets, and last long enough for
+* the clocked inverters to settle. Its width of 0.22 to 0.54 ns is not timing critical.
+xmw1n   wd1    dl5    vss    vss   sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ L 0.3 stage, 110 ps at tt
+xmw1p   wd1    dl5    vdd    vdd   sg13_lv_pmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ twice the NMOS
+xmw2n   wd2    wd1    vss    vss   sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ slow stage
+xmw2p   wd2    wd1    vdd    vdd   sg13_lv_pmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ slow stage
+xmw3n   wd3    wd2    vss    vss   sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ slow stage
+xmw3p   wd3    wd2    vdd    vdd   sg13_lv_pmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ slow stage
+
+* ------------------------------------------------------------------------------
+* Pulse gate and ckd driver
+* ------------------------------------------------------------------------------
+
+* NAND of dl5 and wd3, low from the rise of dl5 to the fall of wd3
+xmgn1   ckdn   dl5    gx     vss   sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u      $ series pair, FO3 into the ckd driver
+xmgn2   gx     wd3    vss    vss   sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u      $ series pair
+xmgp1   ckdn   dl5    vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ parallel pull-up
+xmgp2   ckdn   wd3    vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ parallel pull-up
+
+* ckd driver
+xm3n    ckd    ckdn   vss    vss   sg13_lv_nmos w=12u l=0.13u ng=1 as=3.48p ad=3.48p ps=24.6u pd=24.6u     $ FO3 into 7 retiming stages and wire, 90 fF
+xm3p    ckd    ckdn   vdd    vdd   sg13_lv_pmos w=24u l=0.13u ng=1 as=6.96p ad=6.96p ps=48.6u pd=48.6u     $ twice the NMOS
+
+* wire loads
+cwn     nclk   vss    2f                                                                                   $ wire estimate
+cwd     dl2    vss    1f                                                                                   $ wire estimate
+
+.ends clock_tree

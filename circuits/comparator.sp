@@ -1,0 +1,106 @@
+* ------------------------------------------------------------------------------
+* comparator.sp  preamplifier, double-tail latch and retiming of one threshold
+* ------------------------------------------------------------------------------
+
+.subckt comparator inp inn refp refn ck ckd d db df dfb t vbn vdd vss
+
+* ------------------------------------------------------------------------------
+* Preamplifier
+* ------------------------------------------------------------------------------
+
+* signal and reference pairs
+xmsa    pa     inp    tsig   vss   sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u       $ gm/ID 11 at L 0.5, tt, W*L 2 um^2 for 2.8 mV sigma
+xmsb    pb     inn    tsig   vss   sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u       $ matched to msa
+xmra    pa     refn   tref   vss   sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u       $ copy of the signal pair
+xmrb    pb     refp   tref   vss   sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u       $ copy of the signal pair
+
+* tails
+xmts    tsig   vbn    vss    vss   sg13_lv_nmos w=2u l=1u ng=1 m=6 as=0.58p ad=0.58p ps=4.58u pd=4.58u     $ six bias units, 60 uA
+xmtr    tref   vbn    vss    vss   sg13_lv_nmos w=2u l=1u ng=1 m=6 as=0.58p ad=0.58p ps=4.58u pd=4.58u     $ six bias units, 60 uA
+
+* loads
+xrla    vdd    pa     vss          rppd w=0.5u l=10.5u b=0                                                 $ 5.5 kOhm, 0.33 V drop, gain 1.8 at tt
+xrlb    vdd    pb     vss          rppd w=0.5u l=10.5u b=0                                                 $ matched to xrla
+
+* ------------------------------------------------------------------------------
+* Double-tail latch
+* ------------------------------------------------------------------------------
+
+* input stage, precharged high while ck is low
+xm1t    s1     ck     vss    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ tail on ck, fa and fb cross mid-supply 55 ps after ck, tt
+xm1a    fa     pa     s1     vss   sg13_lv_nmos w=3u l=0.2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u       $ L 0.2 for the lower threshold, W*L 0.6 um^2, 5 mV sigma
+xm1b    fb     pb     s1     vss   sg13_lv_nmos w=3u l=0.2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u       $ matched to m1a
+xm1pa   fa     ck     vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ precharge
+xm1pb   fb     ck     vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ precharge
+
+* regeneration stage, held low by fa and fb while ck is low
+xm2ia   na     fa     vdd    vdd   sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u      $ pulls oa up as fa falls, so no clocked tail is needed
+xm2pa   oa     ob     na     vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ cross-coupled pull-up
+xm2ib   nb     fb     vdd    vdd   sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u      $ matched to m2ia
+xm2pb   ob     oa     nb     vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ matched to m2pa
+xm2na   oa     ob     vss    vss   sg13_lv_nmos w=2u l=0.2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u       $ L 0.2, threshold 0.06 V under L 0.13, ss, -40 C
+xm2nb   ob     oa     vss    vss   sg13_lv_nmos w=2u l=0.2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u       $ matched to m2na
+xm2ra   oa     fa     vss    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ small, so that oa is released early in the fall of fa
+xm2rb   ob     fb     vss    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ matched to m2ra
+
+* ------------------------------------------------------------------------------
+* Retiming on the ckd pulse
+* ------------------------------------------------------------------------------
+
+* local ckd inverse
+xmcdn   ckdb   ckd    vss    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ strong NMOS turns ckdb early on a slow ckd edge
+xmcdp   ckdb   ckd    vdd    vdd   sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ rising ckdb is not timing critical
+
+* decision buffers
+xmian   ia     oa     vss    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ low threshold detects the rising winner early
+xmiap   ia     oa     vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ weak pull-up, half the NMOS
+xmibn   ib     ob     vss    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ matched to mian
+xmibp   ib     ob     vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ matched to miap
+
+* clocked inverters, transparent while ckd is high
+* md and mb float between ckd pulses and hold d and db. They are set by the first
+* pulse after power-up. A testbench that must start resolved can set them with .ic
+* or .nodeset, for example v(xcmp1.md)=0 v(xcmp1.mb)={vdd} for d high.
+xmdp1   xdp    ia     vdd    vdd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u      $ series pair, FO2 into the d and df stages
+xmdp2   md     ckdb   xdp    vdd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u      $ clocked PMOS
+xmdn2   md     ckd    xdn    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ clocked NMOS, 2/3 of the data NMOS matches the late ckdb edge
+xmdn1   xdn    ia     vss    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ series pair
+xmbp1   xbp    ib     vdd    vdd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u      $ matched to mdp1
+xmbp2   mb     ckdb   xbp    vdd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u      $ matched to mdp2
+xmbn2   mb     ckd    xbn    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ matched to mdn2
+xmbn1   xbn    ib     vss    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ matched to mdn1
+
+* ------------------------------------------------------------------------------
+* Drivers
+* ------------------------------------------------------------------------------
+
+* main and fast DAC outputs
+* A rising md waits for ckdb. The weak clocked NMOS and pull-ups no wider than the
+* NMOS slow the falling md and the rising d to match, so that d and db cross mid-way.
+xmdn    d      md     vss    vss   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ FO4 into 25 fF
+xmdp    d      md     vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ equal to the NMOS, see above
+xmdbn   db     mb     vss    vss   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ matched to mdn
+xmdbp   db     mb     vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ matched to mdp
+xmfn    df     md     vss    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ FO4 into 12 fF
+xmfp    df     md     vdd    vdd   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ same ratio as the d driver
+xmfbn   dfb    mb     vss    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ matched to mfn
+xmfbp   dfb    mb     vdd    vdd   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ matched to mfp
+
+* thermometer output, from dfb to keep md and mb loaded alike
+xmtn    t      dfb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ 10 fF, not timing critical
+xmtp    t      dfb    vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ twice the NMOS
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+cwpa    pa     vss    2f                                                                                   $ wire estimate
+cwpb    pb     vss    2f                                                                                   $ wire estimate
+cwfa    fa     vss    1f                                                                                   $ wire estimate
+cwfb    fb     vss    1f                                                                                   $ wire estimate
+cwoa    oa     vss    1f                                                                                   $ wire estimate
+cwob    ob     vss    1f                                                                                   $ wire estimate
+cwmd    md     vss    2f                                                                                   $ wire estimate
+cwmb    mb     vss    2f                                                                                   $ wire estimate
+
+.ends comparator

@@ -1,0 +1,91 @@
+* ------------------------------------------------------------------------------
+* ota2.sp  integrator 2 two-stage Miller OTA
+* ------------------------------------------------------------------------------
+
+.subckt ota2 inp inn outp outn vcm vbn vbp vdd vss
+
+* ------------------------------------------------------------------------------
+* Passive values
+* ------------------------------------------------------------------------------
+* rppd lengths come from 258.4 ohm per square and 35 ohm per contact head
+* at 1 um width, tt table. MIM sides assume 1.5 fF/um^2 plus 2 fF of edge.
+.param ccomp  = 100f
+.param rzero  = 1.2k
+.param rload  = 120k
+.param cbyp   = 100f
+.param rsense = 60k
+.param rdeg   = 25k
+.param ccm    = 50f
+
+* ------------------------------------------------------------------------------
+* First stage
+* ------------------------------------------------------------------------------
+xm1a  n1a  inp  tail vss  sg13_lv_nmos w=20u  l=0.5u  ng=4  as=5.8p   ad=5.8p   ps=40.58u  pd=40.58u  ; gm/ID 13 at L 0.5u, tt table, V_GS 0.47 V at slow_cold
+xm1b  n1b  inn  tail vss  sg13_lv_nmos w=20u  l=0.5u  ng=4  as=5.8p   ad=5.8p   ps=40.58u  pd=40.58u  ; gm/ID 13 at L 0.5u, tt table, V_GS 0.47 V at slow_cold
+xm0   tail vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=20    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 20 units, 200 uA
+
+* loads
+xm3a  n1a  cm1  vdd  vdd  sg13_lv_pmos w=24u  l=0.25u ng=4  as=6.96p  ad=6.96p  ps=48.58u  pd=48.58u  ; gm/ID 11 at L 0.25u, gm/gds 43, tt table
+xm3b  n1b  cm1  vdd  vdd  sg13_lv_pmos w=24u  l=0.25u ng=4  as=6.96p  ad=6.96p  ps=48.58u  pd=48.58u  ; gm/ID 11 at L 0.25u, gm/gds 43, tt table
+xr1a  n1a  cm1  vss  rppd w=0.5u l={(rload-140)*0.506u/258.4}                                          ; 10x the stage output resistance
+xr1b  n1b  cm1  vss  rppd w=0.5u l={(rload-140)*0.506u/258.4}                                          ; 10x the stage output resistance
+
+* The bypass keeps the load gates on the stage common mode above the
+* corner of rload and the gate capacitance, which the CMFB loop needs.
+xc1a  n1a  cm1  cap_cmim w={sqrt((cbyp-2f)/1.5e-3)} l={sqrt((cbyp-2f)/1.5e-3)}
+xc1b  n1b  cm1  cap_cmim w={sqrt((cbyp-2f)/1.5e-3)} l={sqrt((cbyp-2f)/1.5e-3)}
+
+* The cross-coupled pair cancels about 80% of the stage output conductance,
+* which lifts the dc gain by 8 dB. Wider devices latch the stage at fast_cold.
+xm4a  n1a  n1b  vdd  vdd  sg13_lv_pmos w=1.75u l=0.25u ng=1 as=0.507p ad=0.507p ps=4.08u  pd=4.08u  ; gm 70 uS at load density, tt
+xm4b  n1b  n1a  vdd  vdd  sg13_lv_pmos w=1.75u l=0.25u ng=1 as=0.507p ad=0.507p ps=4.08u  pd=4.08u  ; gm 70 uS at load density, tt
+
+* ------------------------------------------------------------------------------
+* Output stage and compensation
+* ------------------------------------------------------------------------------
+xm5a  outp n1a  vdd  vdd  sg13_lv_pmos w=55u  l=0.13u ng=11 as=15.95p ad=15.95p ps=110.58u pd=110.58u ; gm/ID 12.5 at L 0.13u, fT 32 GHz, tt table
+xm5b  outn n1b  vdd  vdd  sg13_lv_pmos w=55u  l=0.13u ng=11 as=15.95p ad=15.95p ps=110.58u pd=110.58u ; gm/ID 12.5 at L 0.13u, fT 32 GHz, tt table
+xm6a  outp vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=40    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 40 units, 400 uA
+xm6b  outn vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=40    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 40 units, 400 uA
+
+xcca  n1a  za   cap_cmim w={sqrt((ccomp-2f)/1.5e-3)} l={sqrt((ccomp-2f)/1.5e-3)}
+xrza  za   outp vss  rppd w=2u l={(rzero-35)*2.006u/258.4}                                             ; zero near the output pole
+xccb  n1b  zb   cap_cmim w={sqrt((ccomp-2f)/1.5e-3)} l={sqrt((ccomp-2f)/1.5e-3)}
+xrzb  zb   outn vss  rppd w=2u l={(rzero-35)*2.006u/258.4}                                             ; zero near the output pole
+
+* ------------------------------------------------------------------------------
+* Common-mode feedback
+* ------------------------------------------------------------------------------
+xr2a  outp vs   vss  rppd w=0.5u l={(rsense-140)*0.506u/258.4}
+xr2b  outn vs   vss  rppd w=0.5u l={(rsense-140)*0.506u/258.4}
+
+* error amplifier, degenerated between split tails so that no dc drop is lost
+xm8a  cmx  vs   sa   vss  sg13_lv_nmos w=8u   l=0.5u  ng=2  as=2.32p  ad=2.32p  ps=16.58u  pd=16.58u  ; gm/ID 15 at L 0.5u, tt table
+xm8b  cmd  vcm  sb   vss  sg13_lv_nmos w=8u   l=0.5u  ng=2  as=2.32p  ad=2.32p  ps=16.58u  pd=16.58u  ; gm/ID 15 at L 0.5u, tt table
+xm9a  sa   vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=3     as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 3 units, 30 uA
+xm9b  sb   vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=3     as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 3 units, 30 uA
+xrdg  sa   sb   vss  rppd w=0.5u l={(rdeg-140)*0.506u/258.4}                                           ; loop gain 24 dB, tt
+xm10a cmx  cmx  vdd  vdd  sg13_lv_pmos w=5u   l=0.25u ng=1  as=1.45p  ad=1.45p  ps=10.58u  pd=10.58u  ; gm/ID 11 at L 0.25u, tt table
+xm10b cmd  cmx  vdd  vdd  sg13_lv_pmos w=5u   l=0.25u ng=1  as=1.45p  ad=1.45p  ps=10.58u  pd=10.58u  ; gm/ID 11 at L 0.25u, tt table
+
+* injectors, 4x the mirror, 120 uA at tt and 270 uA at slow_cold
+xm7a  outp cmd  vdd  vdd  sg13_lv_pmos w=20u  l=0.25u ng=4  as=5.8p   ad=5.8p   ps=40.58u  pd=40.58u  ; gm/ID 9 at L 0.25u, tt table
+xm7b  outn cmd  vdd  vdd  sg13_lv_pmos w=20u  l=0.25u ng=4  as=5.8p   ad=5.8p   ps=40.58u  pd=40.58u  ; gm/ID 9 at L 0.25u, tt table
+
+* The Miller capacitors across the injectors set the dominant pole of the
+* CMFB loop. The bench opens the loop at cmd.
+xcma  cmd  outp cap_cmim w={sqrt((ccm-2f)/1.5e-3)} l={sqrt((ccm-2f)/1.5e-3)}
+xcmb  cmd  outn cap_cmim w={sqrt((ccm-2f)/1.5e-3)} l={sqrt((ccm-2f)/1.5e-3)}
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+cw1   n1a  vss 2f
+cw2   n1b  vss 2f
+cw3   tail vss 1f
+cw4   cm1  vss 1f
+cw5   vs   vss 1f
+cw6   cmd  vss 2f
+cw7   cmx  vss 1f
+
+.ends ota2

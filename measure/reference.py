@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# reference.py  DAC reference voltage at the end of a record
+# ------------------------------------------------------------------------------
+"""usage: python3 -m measure.reference [folder]
+
+Reads startup_slow.txt (wrdata of vrefp, vrefn and the top of R_ref) and prints
+ref_error_pct, the error of the voltage across R_ref against vrefp - vrefn over
+the last 20 us.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.records import MeasurementError, figure, read_wrdata
+
+RECORD_FILE = "startup_slow.txt"
+WINDOW = 20e-6
+
+
+def reference_error_pct(time, vrefp, vrefn, top):
+    window = time >= time[-1] - WINDOW
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError("fewer than two samples in the last 20 us")
+    span = np.mean(vrefp[window] - vrefn[window])
+    if span <= 0.05:
+        raise MeasurementError("the references span %.3g V at the end of the record" % span)
+    across = np.mean(top[window] - vrefn[window])
+    return 100.0 * abs(across - span) / span
+
+
+def main(arguments):
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("no folder given and SIGNOFF_DIR is unset")
+    try:
+        time, (vrefp, vrefn, top) = read_wrdata(Path(folder) / RECORD_FILE, 3)
+        print(figure("ref_error_pct", reference_error_pct(time, vrefp, vrefn, top)))
+    except MeasurementError as error:
+        sys.exit("measure.reference: %s" % error)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
