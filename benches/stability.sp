@@ -23,10 +23,10 @@ stability of the loop filter and summing amplifiers
 .param r_12  = 18.0k
 .param c2    = 260f
 .param r_g   = 623k
-.param r_f   = 4.8k
-.param r_c1  = 8.29k
-.param r_c2  = 8.78k
-.param r_b   = 9.48k
+.param r_f   = 4.21k
+.param r_c1  = 7.36k
+.param r_c2  = 7.64k
+.param r_b   = 8.26k
 
 * ------------------------------------------------------------------------------
 * Probe switches, set per run

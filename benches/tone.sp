@@ -44,15 +44,15 @@ ct4 t4 0 10f
 ct5 t5 0 10f
 ct6 t6 0 10f
 
-* Start every comparator resolved, so that every DAC unit has one switch on
-* at the operating point.
-.nodeset v(xdut.xquant.xcmp1.q)=0 v(xdut.xquant.xcmp1.qb)=1.0 v(xdut.xquant.xcmp1.spos)=0 v(xdut.xquant.xcmp1.sneg)=1.0
-.nodeset v(xdut.xquant.xcmp2.q)=0 v(xdut.xquant.xcmp2.qb)=1.0 v(xdut.xquant.xcmp2.spos)=0 v(xdut.xquant.xcmp2.sneg)=1.0
-.nodeset v(xdut.xquant.xcmp3.q)=0 v(xdut.xquant.xcmp3.qb)=1.0 v(xdut.xquant.xcmp3.spos)=0 v(xdut.xquant.xcmp3.sneg)=1.0
-.nodeset v(xdut.xquant.xcmp4.q)=0 v(xdut.xquant.xcmp4.qb)=1.0 v(xdut.xquant.xcmp4.spos)=0 v(xdut.xquant.xcmp4.sneg)=1.0
-.nodeset v(xdut.xquant.xcmp5.q)=0 v(xdut.xquant.xcmp5.qb)=1.0 v(xdut.xquant.xcmp5.spos)=0 v(xdut.xquant.xcmp5.sneg)=1.0
-.nodeset v(xdut.xquant.xcmp6.q)=0 v(xdut.xquant.xcmp6.qb)=1.0 v(xdut.xquant.xcmp6.spos)=0 v(xdut.xquant.xcmp6.sneg)=1.0
-.nodeset v(xdut.xquant.xcmp7.q)=0 v(xdut.xquant.xcmp7.qb)=1.0 v(xdut.xquant.xcmp7.spos)=0 v(xdut.xquant.xcmp7.sneg)=1.0
+* Start every comparator resolved at d low, so that every DAC unit has one
+* switch on at the operating point.
+.ic v(xdut.xquant.xcmp1.md)=1.0 v(xdut.xquant.xcmp1.mb)=0
+.ic v(xdut.xquant.xcmp2.md)=1.0 v(xdut.xquant.xcmp2.mb)=0
+.ic v(xdut.xquant.xcmp3.md)=1.0 v(xdut.xquant.xcmp3.mb)=0
+.ic v(xdut.xquant.xcmp4.md)=1.0 v(xdut.xquant.xcmp4.mb)=0
+.ic v(xdut.xquant.xcmp5.md)=1.0 v(xdut.xquant.xcmp5.mb)=0
+.ic v(xdut.xquant.xcmp6.md)=1.0 v(xdut.xquant.xcmp6.mb)=0
+.ic v(xdut.xquant.xcmp7.md)=1.0 v(xdut.xquant.xcmp7.mb)=0
 
 .save v(clk) v(xdut.ck) v(xdut.outp) v(xdut.outn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)

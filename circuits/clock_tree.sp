@@ -35,12 +35,12 @@ xmd5p   dl5    dl4    vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.
 
 * The pulse must end before ck falls and the latch resets, and last long enough for
 * the clocked inverters to settle. Its width of 0.22 to 0.54 ns is not timing critical.
-xmw1n   wd1    dl5    vss    vss   sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ L 0.3 stage, 110 ps at tt
-xmw1p   wd1    dl5    vdd    vdd   sg13_lv_pmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ twice the NMOS
-xmw2n   wd2    wd1    vss    vss   sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ slow stage
-xmw2p   wd2    wd1    vdd    vdd   sg13_lv_pmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ slow stage
-xmw3n   wd3    wd2    vss    vss   sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ slow stage
-xmw3p   wd3    wd2    vdd    vdd   sg13_lv_pmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ slow stage
+xmw1n   wd1    dl5    vss    vss   sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ L 0.3 stage, 110 ps at tt
+xmw1p   wd1    dl5    vdd    vdd   sg13_lv_pmos w=1u l=0.16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ twice the NMOS
+xmw2n   wd2    wd1    vss    vss   sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ slow stage
+xmw2p   wd2    wd1    vdd    vdd   sg13_lv_pmos w=1u l=0.16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ slow stage
+xmw3n   wd3    wd2    vss    vss   sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ slow stage
+xmw3p   wd3    wd2    vdd    vdd   sg13_lv_pmos w=1u l=0.16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ slow stage
 
 * ------------------------------------------------------------------------------
 * Pulse gate and ckd driver

@@ -58,9 +58,9 @@ xmibn   ib     ob     vss    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.
 xmibp   ib     ob     vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ matched to miap
 
 * clocked inverters, transparent while ckd is high
-* md and mb float between ckd pulses and hold d and db. They are set by the first
-* pulse after power-up. A testbench that must start resolved can set them with .ic
-* or .nodeset, for example v(xcmp1.md)=0 v(xcmp1.mb)={vdd} for d high.
+* md and mb hold d and db between ckd pulses and are set by the first pulse after
+* power-up. A testbench that must start resolved can set them with .ic or .nodeset,
+* for example v(xcmp1.md)=0 v(xcmp1.mb)={vdd} for d high.
 xmdp1   xdp    ia     vdd    vdd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u      $ series pair, FO2 into the d and df stages
 xmdp2   md     ckdb   xdp    vdd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u      $ clocked PMOS
 xmdn2   md     ckd    xdn    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ clocked NMOS, 2/3 of the data NMOS matches the late ckdb edge
@@ -70,19 +70,28 @@ xmbp2   mb     ckdb   xbp    vdd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=1.
 xmbn2   mb     ckd    xbn    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ matched to mdn2
 xmbn1   xbn    ib     vss    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ matched to mdn1
 
+* DC ties
+* md equals db and mb equals d while the outputs rest, and both pairs switch the same
+* way. Weak always-on ties give md and mb a DC path with hardly any fight. Without it the
+* operating point of the quantizer failed at ss and -40 C.
+xmhdn   md     vdd    db     vss   sg13_lv_nmos w=0.15u l=2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ minimum width, L 2, about 1 uA
+xmhdp   md     vss    db     vdd   sg13_lv_pmos w=0.15u l=2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ passes the high level
+xmhbn   mb     vdd    d      vss   sg13_lv_nmos w=0.15u l=2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ matched to mhdn
+xmhbp   mb     vss    d      vdd   sg13_lv_pmos w=0.15u l=2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ matched to mhdp
+
 * ------------------------------------------------------------------------------
 * Drivers
 * ------------------------------------------------------------------------------
 
 * main and fast DAC outputs
-* A rising md waits for ckdb. The weak clocked NMOS and pull-ups no wider than the
+* A rising md waits for ckdb. The weak clocked NMOS and pull-ups narrower than the
 * NMOS slow the falling md and the rising d to match, so that d and db cross mid-way.
 xmdn    d      md     vss    vss   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ FO4 into 25 fF
-xmdp    d      md     vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ equal to the NMOS, see above
+xmdp    d      md     vdd    vdd   sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.01p ad=1.01p ps=7.58u pd=7.58u    $ pull-up of 7/8 of the NMOS, see above
 xmdbn   db     mb     vss    vss   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ matched to mdn
-xmdbp   db     mb     vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ matched to mdp
+xmdbp   db     mb     vdd    vdd   sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.01p ad=1.01p ps=7.58u pd=7.58u    $ matched to mdp
 xmfn    df     md     vss    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ FO4 into 12 fF
-xmfp    df     md     vdd    vdd   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ same ratio as the d driver
+xmfp    df     md     vdd    vdd   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ equal to the NMOS
 xmfbn   dfb    mb     vss    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ matched to mfn
 xmfbp   dfb    mb     vdd    vdd   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ matched to mfp
 

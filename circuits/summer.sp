@@ -62,10 +62,10 @@ cw5   cmx  vss 1f
 
 * rppd lengths come from 258.4 ohm per square and 35 ohm per contact head
 * at 1 um width, tt table. MIM sides assume 1.5 fF/um^2 plus 2 fF of edge.
-.param r_f    = 4.8k
-.param r_c1   = 8.29k
-.param r_c2   = 8.78k
-.param r_b    = 9.48k
+.param r_f    = 4.21k
+.param r_c1   = 7.36k
+.param r_c2   = 7.64k
+.param r_b    = 8.26k
 
 * coefficient resistors
 xrc1p x1p  vgp  vss  rppd w=1u l={(r_c1-70)*1.006u/258.4}

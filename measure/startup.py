@@ -45,6 +45,11 @@ def settle_times(time, waves):
     reference_error = np.abs(across - span) > REF_TOLERANCE * np.maximum(np.abs(span), 1e-3)
     times["reference"] = last_failure(time, reference_error)
 
+    # codes count only once the clock swings fully, after the supply ramp
+    full = np.nonzero(waves["clk"] > 0.9 * np.max(waves["clk"]))[0][0]
+    low = full + np.nonzero(waves["clk"][full:] < 0.1 * np.max(waves["clk"]))[0][0]
+    ramped = slice(low, None)
+    time, waves = time[ramped], {name: wave[ramped] for name, wave in waves.items()}
     codes, _ = decisions(time, waves)
     half = 0.5 * np.max(waves["clk"])
     edges = time[np.nonzero((waves["clk"][:-1] <= half) & (waves["clk"][1:] > half))[0] + 1]
