@@ -124,9 +124,13 @@ with what the design now does about each.
      - The plan's own delay budget (ckd at 0.45 ns, retiming, driver, a 400 MHz summer) puts alpha
        near 0.33 Ts at the slow corners, well above the 0.22 Ts that the coefficients allowed.
      - serious
-     - The coefficients are designed for the delay measured on the transistors. The ideal loop is
-       swept over the measured corner spread, including slow transistors with fast passives.
-     - delay_ns of the settle bench, model/loop.py sweep, dc bench at every corner
+     - The coefficients are designed for 0.22 Ts, near the delay measured on the transistors
+       (0.15, 0.20 and 0.29 Ts at fast_cold, tt and the slow corners, from the DAC current
+       centroid of the settle bench plus the summer's delay). The ideal loop is swept over that
+       spread. Slow transistors with fast passives (0.29 Ts, RC 0.80) still reach 1.06 FS_q in
+       the ideal loop and are listed as open.
+     - delay_ns of the settle bench, model/loop.py sweep, dc bench at every corner; the crossing
+       runs are pending
    * - S2
      - The compliance bench swept down from vcm, so a stack already out of saturation at vcm still
        read a positive margin.

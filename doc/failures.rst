@@ -48,8 +48,9 @@ Every testbench now runs with method=gear.
 The operating point left d and db of every comparator at the same level, so no unit conducted.
 At the first decision the unit source nodes jumped, their gate-drain charge kicked the 40 pF bias
 line, and the DAC current came out twice too large and took over 100 ns to recover (settle
-testbench). The testbenches now set the set-reset and retiming nodes of every comparator with
-.nodeset, so that each unit starts with one switch on.
+testbench). The testbenches now set the retiming nodes md and mb of every comparator with
+.ic, so that each unit starts with one switch on. A .nodeset was not enough, because the
+operating point then settled back to the symmetric state.
 
 2.3 Whole-modulator run time
 ----------------------------
@@ -57,4 +58,39 @@ testbench). The testbenches now set the set-reset and retiming nodes of every co
 The first tone run took 63 minutes of CPU for 300 clock cycles, far over the 8 minutes budgeted.
 Device evaluation took 86% of it, and the seven comparators held 581 of the 800 transistors.
 The time step was also capped at 20 ps. A cap of 100 ps with reltol 1e-3 brought the run to
-18 minutes, and the comparator is being reduced.
+18 minutes. The comparator was then rebuilt with 47 transistors (section 3.1).
+
+3 Quantizer
+===========
+
+3.1 Comparator too slow at the slow corners
+-------------------------------------------
+
+The first comparator (resistor-loaded preamplifier, StrongARM latch, set-reset latch and
+master-slave retiming flops, 83 transistors) gave clk-to-d of 0.72 ns at tt and 1.14 ns at
+slow_cold and slow_hot (quant_comparator testbench). At ss, 1.08 V and -40 C the StrongARM stacks
+two thresholds under the supply and regenerates with a time constant near 100 ps, and the flops
+added their setup margin. That left no room for the DAC within the 1.1 ns of the settling row, and
+put the loop delay near 0.43 Ts at the slow corners. The latch is now a double-tail latch, the
+set-reset latch is gone, and one clocked inverter a side, transparent during a short ckd pulse,
+retimes the decision. clk-to-d is 0.48 ns at tt and 0.77 ns at the slow corners.
+
+3.2 Clock feedthrough at the end of the ckd pulse
+-------------------------------------------------
+
+With a ckd pulse of 0.54 ns at the slow corners, the falling edge of ckd coupled into the hold
+nodes md and mb about 1.08 ns after clk and moved the DAC current by 3 to 4%. The current then
+left its 1% band after the time that the settling row allows (1.15 and 1.25 ns at slow_cold and
+slow_hot, settle testbench). Moving the clocked devices to the rails made slow_cold worse
+(2.3 ns), so that change was dropped. The pulse-width stages were shortened from L 0.3 um to
+L 0.16 um, which ends the pulse earlier, and the settle testbench now reads 1.03 and 1.06 ns at the
+slow corners.
+
+3.3 Slow tail of the DAC switch node
+------------------------------------
+
+After the switching spike the DAC current approached its final value with a time constant near
+0.1 ns at slow_hot, set by the switch pair's common source node and the gm of a 7 uA switch of
+W 2 um and L 0.3 um. The main DAC switches are now W 1 um and L 0.13 um with cancellation devices of
+half that width. Compliance still has 338 mV of margin at slow_cold and the glitch ratio is 0.25
+at slow_hot (compliance and glitch testbenches, schematic).
