@@ -37,7 +37,7 @@ signoff:
 	signoff run $(CONFIG)
 
 loop:
-	$(PYTHON) model/loop.py --alpha 0.25 --alphas 0.15 0.2 0.25 0.3 0.4 --rcs 0.8 1.0 1.235
+	$(PYTHON) model/loop.py --alpha 0.22 --alphas 0.15 0.2 0.29 --rcs 0.8 1.0 1.235 --summer-gain 0.784
 
 clean:
 	rm -rf build

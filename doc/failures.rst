@@ -20,16 +20,17 @@ designed at 0.17 Ts and run at 0.30 Ts with RC 0.80, reaches 1.03 FS_q at the qu
 0.5 FS DC input, and with 0.40 Ts and RC 0.80 its poles reach 0.997 and it overloads.
 The cause is a fast path k0 sized for a shorter delay. The fix is to derive a1, a2 and k0 for the
 delay that the transistors have, which model/loop.py does for any alpha, and to set R_F from k0
-at a fixed fast unit current.
+at a fixed fast unit current. The loop is now designed for 0.22 Ts, close to the 0.20 Ts measured
+at tt.
 
 1.2 Summer gain 20% low
 -----------------------
 
 The single-stage summer has a loop gain of only 4.3 to 6.5 with its input resistors, so its
 closed-loop gain came out 18 to 24% below R_F/R_c1 (stability and filter_ota testbenches). That
-scales a1, a2, b0 and k0 together, as a lower quantizer gain would. R_F is now drawn at 4.8 kOhm
-for an effective 3.79 kOhm, which leaves the gain within -5.6 to +2.1% over the corners
-(filter_ota testbench, schematic).
+scales a1, a2, b0 and k0 together, as a lower quantizer gain would. R_F is now drawn 1/0.784 times
+larger than the coefficient asks (4.21 kOhm for an effective 3.30 kOhm at 0.22 Ts), which leaves
+the gain within -5.8 to +2.9% over the corners (filter_ota testbench, schematic).
 
 2 Testbenches
 =============

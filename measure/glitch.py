@@ -8,13 +8,11 @@ array with its cancellation driven and that of the array with it tied off) and
 prints driven_fc, tied_fc and charge_ratio.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure.records import MeasurementError, figure, read_wrdata, rising_crossings
+from measure.records import MeasurementError, figure, read_wrdata, rising_crossings, run_folder
 
 RECORD_FILE = "glitch.txt"
 SETTLED_WINDOW = 0.2e-9
@@ -65,11 +63,9 @@ def worst_charge(time, clk, current):
 
 
 def main(arguments):
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("no folder given and SIGNOFF_DIR is unset")
+    folder = run_folder(arguments)
     try:
-        time, (clk, driven, tied) = read_wrdata(Path(folder) / RECORD_FILE, 3)
+        time, (clk, driven, tied) = read_wrdata(folder / RECORD_FILE, 3)
         driven_charge = worst_charge(time, clk, driven)
         tied_charge = worst_charge(time, clk, tied)
         if tied_charge <= 0:

@@ -2,6 +2,8 @@
 # records.py  readers for ngspice wrdata files
 # ------------------------------------------------------------------------------
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -86,3 +88,11 @@ def figure(name, value):
     if not math.isfinite(value):
         raise MeasurementError("figure %s is not finite" % name)
     return "%s = %.6g" % (name, value)
+
+
+def run_folder(arguments):
+    """The folder named on the command line, else $SIGNOFF_DIR; exits when neither is set."""
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("no folder given and SIGNOFF_DIR is unset")
+    return Path(folder)

@@ -8,13 +8,11 @@ ref_error_pct, the error of the voltage across R_ref against vrefp - vrefn over
 the last 20 us.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure.records import MeasurementError, figure, read_wrdata
+from measure.records import MeasurementError, figure, read_wrdata, run_folder
 
 RECORD_FILE = "startup_slow.txt"
 WINDOW = 20e-6
@@ -32,11 +30,9 @@ def reference_error_pct(time, vrefp, vrefn, top):
 
 
 def main(arguments):
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("no folder given and SIGNOFF_DIR is unset")
+    folder = run_folder(arguments)
     try:
-        time, (vrefp, vrefn, top) = read_wrdata(Path(folder) / RECORD_FILE, 3)
+        time, (vrefp, vrefn, top) = read_wrdata(folder / RECORD_FILE, 3)
         print(figure("ref_error_pct", reference_error_pct(time, vrefp, vrefn, top)))
     except MeasurementError as error:
         sys.exit("measure.reference: %s" % error)

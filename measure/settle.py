@@ -7,13 +7,11 @@ Reads settle.txt (wrdata of v(clk) and the differential DAC current) from the
 folder or $SIGNOFF_DIR and prints settle_ns and delay_ns.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure.records import MeasurementError, figure, read_wrdata, rising_crossings
+from measure.records import MeasurementError, figure, read_wrdata, rising_crossings, run_folder
 
 RECORD_FILE = "settle.txt"
 TOLERANCE = 0.01
@@ -65,11 +63,9 @@ def settling(time, clk, current):
 
 
 def main(arguments):
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("no folder given and SIGNOFF_DIR is unset")
+    folder = run_folder(arguments)
     try:
-        time, (clk, current) = read_wrdata(Path(folder) / RECORD_FILE, 2)
+        time, (clk, current) = read_wrdata(folder / RECORD_FILE, 2)
         settle, delay = settling(time, clk, current)
         print(figure("settle_ns", settle * 1e9))
         print(figure("delay_ns", delay * 1e9))

@@ -7,14 +7,12 @@ Reads startup.txt from the folder or $SIGNOFF_DIR and prints settle_ns with the
 time at which each condition last failed.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure.modulator import decisions
-from measure.records import MeasurementError, figure, read_wrdata
+from measure.records import MeasurementError, figure, read_wrdata, run_folder
 
 RECORD_FILE = "startup.txt"
 VECTORS = ["clk", "ck", "outp", "outn", "x1p", "x1n", "x2p", "x2n", "vcm",
@@ -66,11 +64,9 @@ def settle_times(time, waves):
 
 
 def main(arguments):
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("no folder given and SIGNOFF_DIR is unset")
+    folder = run_folder(arguments)
     try:
-        time, columns = read_wrdata(Path(folder) / RECORD_FILE, len(VECTORS))
+        time, columns = read_wrdata(folder / RECORD_FILE, len(VECTORS))
         times = settle_times(time, dict(zip(VECTORS, columns)))
         settle = max(times.values())
         if settle > time[-1] - TAIL:

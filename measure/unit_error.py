@@ -7,13 +7,11 @@ Reads dacmatch.txt (wrdata of the current into outp while unit k alone is
 steered there from 10k to 10k + 10 ns) and prints unit_error_pct of unit 3.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure.records import MeasurementError, figure, read_wrdata
+from measure.records import MeasurementError, figure, read_wrdata, run_folder
 
 RECORD_FILE = "dacmatch.txt"
 UNITS = 7
@@ -42,11 +40,9 @@ def unit_error_pct(time, current, unit=UNIT_UNDER_TEST):
 
 
 def main(arguments):
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("no folder given and SIGNOFF_DIR is unset")
+    folder = run_folder(arguments)
     try:
-        time, (current,) = read_wrdata(Path(folder) / RECORD_FILE, 1)
+        time, (current,) = read_wrdata(folder / RECORD_FILE, 1)
         print(figure("mean_unit_ua", np.mean(unit_currents(time, current)) * 1e6))
         print(figure("unit_error_pct", unit_error_pct(time, current)))
     except MeasurementError as error:

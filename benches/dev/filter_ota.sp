@@ -135,7 +135,7 @@ meas ac summer_gain_db find gs at=1e3
 let gs3 = gs - summer_gain_db + 3
 meas ac summer_bw_hz when gs3=0 fall=1
 meas ac summer_peak_db max gs
-let ideal = 20*log10(3.79/8.29)
+let ideal = 20*log10(3.30/7.36)
 let gerr = 100*(10^((summer_gain_db - ideal)/20) - 1)
 echo "summer_gain_error_pct = $&gerr"
 
