@@ -125,10 +125,11 @@ with what the design now does about each.
        near 0.33 Ts at the slow corners, well above the 0.22 Ts that the coefficients allowed.
      - serious
      - The coefficients are designed for 0.22 Ts, near the delay measured on the transistors
-       (0.15, 0.20 and 0.29 Ts at fast_cold, tt and the slow corners, from the DAC current
+       (0.13, 0.18 and 0.27 Ts at fast_cold, tt and the slow corners, from the DAC current
        centroid of the settle bench plus the summer's delay). The ideal loop is swept over that
-       spread. Slow transistors with fast passives (0.29 Ts, RC 0.80) still reach 1.06 FS_q in
-       the ideal loop and are listed as open.
+       spread. It reads 1.01 FS_q at the fast_cold pair itself, where the transistors read 0.874,
+       and 0.95 for slow transistors with fast passives. The crossing runs on the transistors
+       are listed as open.
      - delay_ns of the settle bench, model/loop.py sweep, dc bench at every corner; the crossing
        runs are pending
    * - S2

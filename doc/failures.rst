@@ -20,7 +20,7 @@ designed at 0.17 Ts and run at 0.30 Ts with RC 0.80, reaches 1.03 FS_q at the qu
 0.5 FS DC input, and with 0.40 Ts and RC 0.80 its poles reach 0.997 and it overloads.
 The cause is a fast path k0 sized for a shorter delay. The fix is to derive a1, a2 and k0 for the
 delay that the transistors have, which model/loop.py does for any alpha, and to set R_F from k0
-at a fixed fast unit current. The loop is now designed for 0.22 Ts, close to the 0.20 Ts measured
+at a fixed fast unit current. The loop is now designed for 0.22 Ts, close to the 0.18 Ts measured
 at tt.
 
 1.2 Summer gain 20% low

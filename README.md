@@ -39,7 +39,8 @@ Every block is a hand-written SPICE subcircuit in circuits/. The clock, the supp
 ## 2. Results
 
 The figures below come from one run: `signoff run signoff/stork_delta.toml`, made by .ci/run in
-a fresh clone of the landing that added the first-cut circuits (commit 406046e, 2026-12-20). Every
+a fresh clone of commit 406046e on 2026-12-20, whose circuits and testbenches are those of this
+release. Every
 row there is simulated on the schematic netlist of the transistors with estimated wire loads.
 Nothing is drawn yet, so no figure comes from an extracted layout, and the rows that the
 specification holds on the extracted DAC are met on its schematic only. The verdict was
@@ -79,8 +80,9 @@ The table gives figures that no row judges but that the design rests on.
 |---|---|---|
 | Loop coefficients at alpha 0.22 Ts | a1 1.347, a2 0.865, g 0.0128, k0 0.275, b0 1 | model/loop.py |
 | DAC current centroid after clk | 0.27, 0.43, 0.70, 0.74 ns (fast_cold, tt, slow_hot, slow_cold) | settle bench, schematic, same sign-off run |
-| Loop delay alpha, centroid after ck plus the summer's delay | about 0.15, 0.20 and 0.29 Ts (fast_cold, tt, slow) | settle bench and the summer's closed-loop bandwidth (filter_ota testbench), schematic |
-| Ideal peak SQNR over that delay spread | 63.0 to 68.9 dB | model/loop.py, ideal blocks, no noise |
+| Loop delay alpha, centroid after ck plus the summer's delay | about 0.13, 0.18 and 0.27 Ts (fast_cold, tt, slow corners) | settle bench and the summer's closed-loop bandwidth (filter_ota testbench), schematic |
+| Ideal peak SQNR over that delay spread and RC 0.80 to 1.235 | 62.9 to 69.1 dB | model/loop.py, ideal blocks, no noise |
+| Ideal sampled quantizer peak at +-0.5 FS DC | 1.01 FS_q at the fast_cold pair (0.13 Ts, RC 0.80), 0.71 to 0.95 elsewhere | model/loop.py; the transistors read 0.874 there |
 | Summer closed-loop bandwidth and gain error | 0.59 to 0.72 GHz, -5.8 to +2.9 % | filter_ota testbench, schematic |
 | Comparator clk-to-d | 0.32 to 0.77 ns | quant_comparator testbench, schematic |
 
