@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from measure.modulator import decisions
-from measure.records import MeasurementError, figure, read_wrdata, run_folder
+from measure.records import MeasurementError, figure, read_wrdata, rising_crossings, run_folder
 
 RECORD_FILE = "startup.txt"
 VECTORS = ["clk", "ck", "outp", "outn", "x1p", "x1n", "x2p", "x2n", "vcm",
@@ -50,8 +50,7 @@ def settle_times(time, waves):
     time, waves = time[ramped], {name: wave[ramped] for name, wave in waves.items()}
     codes, _ = decisions(time, waves)
     half = 0.5 * np.max(waves["clk"])
-    edges = time[np.nonzero((waves["clk"][:-1] <= half) & (waves["clk"][1:] > half))[0] + 1]
-    edges = edges[:len(codes)]
+    edges = rising_crossings(time, waves["clk"], half)[:len(codes)]
     converting = np.ones(len(codes), dtype=bool)
     for start in range(len(codes)):
         block = codes[start:start + WINDOW]
