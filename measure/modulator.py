@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.records import MeasurementError, figure, read_wrdata, rising_crossings, sample
+from measure.records import MeasurementError, figure, read_wrdata, rising_crossings, run_folder, sample
 from measure.spectrum import RECORD, power_spectrum, sndr_db
 
 LEVELS = 7
@@ -83,9 +83,7 @@ def dc_figures(folder, level):
 def main(arguments):
     if not arguments or arguments[0] not in ("tone", "dc"):
         sys.exit(__doc__.strip().splitlines()[2])
-    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("no folder given and SIGNOFF_DIR is unset")
+    folder = run_folder(arguments[1:])
     try:
         if arguments[0] == "tone":
             figures = tone_figures(folder)

@@ -35,7 +35,10 @@ def unit_currents(time, current):
 
 
 def unit_error_pct(time, current, unit=UNIT_UNDER_TEST):
-    currents = unit_currents(time, current)
+    return error_of(unit_currents(time, current), unit)
+
+
+def error_of(currents, unit=UNIT_UNDER_TEST):
     return 100.0 * (currents[unit] / np.mean(currents) - 1.0)
 
 
@@ -43,8 +46,9 @@ def main(arguments):
     folder = run_folder(arguments)
     try:
         time, (current,) = read_wrdata(folder / RECORD_FILE, 1)
-        print(figure("mean_unit_ua", np.mean(unit_currents(time, current)) * 1e6))
-        print(figure("unit_error_pct", unit_error_pct(time, current)))
+        currents = unit_currents(time, current)
+        print(figure("mean_unit_ua", np.mean(currents) * 1e6))
+        print(figure("unit_error_pct", error_of(currents)))
     except MeasurementError as error:
         sys.exit("measure.unit_error: %s" % error)
 
