@@ -6,26 +6,50 @@ CORNER  ?= tt
 PYTHON  ?= python3
 RUNS    := build/signoff/stork_delta
 
-.PHONY: all build tables test tone bench signoff loop crossings clean
+CROSSINGS        := benches/dev/crossings.toml
+CROSSING_CORNERS := slow_cold,fast_hot_low,slow_cold_fast_rc,fast_hot_slow_rc
+SCRATCH          ?= /tmp/stork-delta-values
+
+SETUP   := build/.requirements
+
+.PHONY: all setup build tables gds layout-plot test tone bench signoff dc-seeds loop crossings \
+        stability-follow clean
 
 all: build test
 
 # ------------------------------------------------------------------------------
+# Setup
+# ------------------------------------------------------------------------------
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
+	mkdir -p build && touch $@
+
+# ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-build: tables
+build: tables gds
 
-tables:
+gds: $(SETUP)
+	$(PYTHON) layout/dac_main.py
+
+layout-plot: gds
+	$(PYTHON) layout/plot_layout.py build/gds/dac_main.gds doc/dac_main_layout.png 155 -0.5 203 21
+
+tables: $(SETUP)
 	$(PYTHON) sizing/gmid.py --out build/tables
 	$(PYTHON) sizing/delay.py --out build/tables
 
 # ------------------------------------------------------------------------------
 # Tests and benches
 # ------------------------------------------------------------------------------
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-tone:
+tone: $(SETUP) gds
+	@echo "tone: the whole modulator on transistors with the extracted dac_main, tt, 300 clock"
+	@echo "tone: cycles on one core; about 16 minutes, then doc/spectrum_tone.png"
 	signoff sim $(CONFIG) tone --corner tt
 	$(PYTHON) -m measure.plot_spectrum $(RUNS).sim.tone/spec/tone/tt doc/spectrum_tone.png \
 	    "Schematic, tt, 1.2 V, 27 C"
@@ -33,8 +57,35 @@ tone:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: gds
 	signoff run $(CONFIG)
+	signoff run signoff/dac_main.toml
+
+# Six whole-modulator runs of about 15 minutes each, three at a time.
+dc-seeds: gds
+	signoff sim benches/dev/dcseeds.toml dc --corner tt -j 3
+
+# Every testbench runs even when an earlier one fails, and the target fails after.
+crossings:
+	status=0; \
+	signoff sim $(CROSSINGS) dc --corner $(CROSSING_CORNERS) --at dc_fs=-0.5,0.5 -j 4 || status=1; \
+	signoff sim $(CROSSINGS) stability compliance startup_slow dacmatch \
+	    --corner $(CROSSING_CORNERS) -j 4 || status=1; \
+	signoff sim $(CROSSINGS) settle glitch --corner $(CROSSING_CORNERS) -j 4 || status=1; \
+	exit $$status
+
+# A scratch copy with C1 and R_F changed must move a stability figure.
+stability-follow:
+	rm -rf $(SCRATCH) && mkdir -p $(SCRATCH)
+	rsync -a --exclude build ./ $(SCRATCH)/
+	cd $(SCRATCH) && signoff sim $(CONFIG) stability --corner tt --schematic
+	cp $(SCRATCH)/$(RUNS).sim.stability/spec/values.csv $(SCRATCH)/before.csv
+	sed -i 's/^\.param c1 .*/.param c1    = 200f/' $(SCRATCH)/circuits/loop_filter.sp
+	sed -i 's/^\.param r_f .*/.param r_f    = 3.00k/' $(SCRATCH)/circuits/summer.sp
+	grep -q '^\.param c1    = 200f' $(SCRATCH)/circuits/loop_filter.sp
+	grep -q '^\.param r_f    = 3.00k' $(SCRATCH)/circuits/summer.sp
+	cd $(SCRATCH) && signoff sim $(CONFIG) stability --corner tt --schematic
+	! diff $(SCRATCH)/before.csv $(SCRATCH)/$(RUNS).sim.stability/spec/values.csv
 
 loop:
 	$(PYTHON) model/loop.py --alpha 0.22 --alphas 0.15 0.2 0.29 --rcs 0.8 1.0 1.235 --summer-gain 0.784

@@ -3,6 +3,7 @@ settle: quantizer driving the main DAC, full-scale step
 * settle.sp  DAC current settling after the deciding clock edge
 * ------------------------------------------------------------------------------
 .include $ROOT/circuits/quantizer.sp
+.include $ROOT/circuits/feedback.sp
 
 .param vcm=0.65 vrefp=0.75 vrefn=0.55 period=3.125n step_at=5.5n
 
@@ -34,12 +35,11 @@ xquant  inp inn vrefp vrefn ck ckd
 +       t0 t1 t2 t3 t4 t5 t6 vbn vdd 0 quantizer
 
 * ------------------------------------------------------------------------------
-* Both DACs, cancellation wired as at the top level
+* Both DACs
 * ------------------------------------------------------------------------------
-xdac    mainp mainn d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6
-+       db0 db1 db2 db3 db4 db5 db6 d0 d1 d2 d3 d4 d5 d6 vbdac vbcdac 0 dac_main
-xfast   fastp fastn df0 df1 df2 df3 df4 df5 df6 dfb0 dfb1 dfb2 dfb3 dfb4 dfb5 dfb6
-+       dfb0 dfb1 dfb2 dfb3 dfb4 dfb5 dfb6 df0 df1 df2 df3 df4 df5 df6 vbfast vbcfast 0 dac_fast
+xfeedback mainp mainn fastp fastn d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6
++       df0 df1 df2 df3 df4 df5 df6 dfb0 dfb1 dfb2 dfb3 dfb4 dfb5 dfb6
++       vbdac vbcdac vbfast vbcfast 0 feedback
 
 * virtual grounds, held at vcm
 vmp     mainp   vgmp 0
@@ -75,7 +75,8 @@ ct6 t6 0 10f
 .ic v(xquant.xcmp7.md)=1.0 v(xquant.xcmp7.mb)=0
 
 .save v(clk) i(vmp) i(vmn)
-.tran 5p 10.6n 0 20p
+.options reltol=1e-4 trtol=7
+.tran 5p 10.6n 0 5p
 
 .control
 run

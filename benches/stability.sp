@@ -2,6 +2,7 @@ stability of the loop filter and summing amplifiers
 * ------------------------------------------------------------------------------
 * stability.sp  loop gain of every amplifier with its loads
 * ------------------------------------------------------------------------------
+.include $ROOT/circuits/loop_filter.sp
 
 * Differential loops are opened at the amplifier outputs by a series voltage
 * probe and a shunt current probe (Middlebrook double injection), which keeps
@@ -14,19 +15,9 @@ stability of the loop filter and summing amplifiers
 * closed-loop one. With R_g open an integrator loop has its flat, zero-phase
 * region only above the R_in C1 corner, so the differential loops are swept
 * from 10 MHz.
-
-* ------------------------------------------------------------------------------
-* Loop values, copied from the circuit files
-* ------------------------------------------------------------------------------
-.param r_in  = 10.0k
-.param c1    = 260f
-.param r_12  = 18.0k
-.param c2    = 260f
-.param r_g   = 623k
-.param r_f   = 4.21k
-.param r_c1  = 7.36k
-.param r_c2  = 7.64k
-.param r_b   = 8.26k
+*
+* The filter and summer are built from their circuit files' own network,
+* resonator and amplifier subcircuits, so every value is read from there.
 
 * ------------------------------------------------------------------------------
 * Probe switches, set per run
@@ -36,61 +27,29 @@ stability of the loop filter and summing amplifiers
 .param ckill  = 1e-21
 
 * ------------------------------------------------------------------------------
-* Loop filter copy with the amplifier outputs brought out
+* Loop filter instances with the amplifier outputs brought out
 * ------------------------------------------------------------------------------
 .subckt tb_filter vinp vinn vg1p vg1n o1p o1n x1p x1n o2p o2n x2p x2n vcm vbn vbp vdd vss
-.param r_seg = {r_g/4}
-xrinp vinp vg1p vss  rppd w=1u l={(r_in-70)*1.006u/258.4}
-xrinn vinn vg1n vss  rppd w=1u l={(r_in-70)*1.006u/258.4}
-xc1p  vg1p x1n  cap_cmim w={sqrt((c1-2f)/1.5e-3)} l={sqrt((c1-2f)/1.5e-3)}
-xc1n  vg1n x1p  cap_cmim w={sqrt((c1-2f)/1.5e-3)} l={sqrt((c1-2f)/1.5e-3)}
+xnet  vinp vinn vg1p vg1n x1p x1n v2p v2n x2p x2n vss filter_network
 xo1   vg1p vg1n o1p o1n vcm vbn vbp vdd vss ota1
-xr12p x1p  v2p  vss  rppd w=1u l={(r_12-70)*1.006u/258.4}
-xr12n x1n  v2n  vss  rppd w=1u l={(r_12-70)*1.006u/258.4}
-xc2p  v2p  x2n  cap_cmim w={sqrt((c2-2f)/1.5e-3)} l={sqrt((c2-2f)/1.5e-3)}
-xc2n  v2n  x2p  cap_cmim w={sqrt((c2-2f)/1.5e-3)} l={sqrt((c2-2f)/1.5e-3)}
 xo2   v2p  v2n  o2p o2n vcm vbn vbp vdd vss ota2
 lrgp  x2n  qgp  1g
 crgp  qgp  vcm  1
-xrgp1 qgp  rgp1 vss  rppd w=0.5u l={(r_seg-140)*0.506u/258.4}
-xrgp2 rgp1 rgp2 vss  rppd w=0.5u l={(r_seg-140)*0.506u/258.4}
-xrgp3 rgp2 rgp3 vss  rppd w=0.5u l={(r_seg-140)*0.506u/258.4}
-xrgp4 rgp3 vg1p vss  rppd w=0.5u l={(r_seg-140)*0.506u/258.4}
 lrgn  x2p  qgn  1g
 crgn  qgn  vcm  1
-xrgn1 qgn  rgn1 vss  rppd w=0.5u l={(r_seg-140)*0.506u/258.4}
-xrgn2 rgn1 rgn2 vss  rppd w=0.5u l={(r_seg-140)*0.506u/258.4}
-xrgn3 rgn2 rgn3 vss  rppd w=0.5u l={(r_seg-140)*0.506u/258.4}
-xrgn4 rgn3 vg1n vss  rppd w=0.5u l={(r_seg-140)*0.506u/258.4}
-cwvg1p vg1p vss 3f
-cwvg1n vg1n vss 3f
-cwx1p  x1p  vss 3f
-cwx1n  x1n  vss 3f
-cwv2p  v2p  vss 2f
-cwv2n  v2n  vss 2f
-cwx2p  x2p  vss 3f
-cwx2n  x2n  vss 3f
+xrg   qgp  qgn  vg1p vg1n vss filter_resonator
 .ends tb_filter
 
 * ------------------------------------------------------------------------------
-* Summer copy with the amplifier outputs brought out
+* Summer instances with the amplifier outputs brought out
 * ------------------------------------------------------------------------------
 .subckt tb_summer x1p x1n x2p x2n vinp vinn vgp vgn op on outp outn vcm vbn vdd vss
-xrc1p x1p  vgp  vss rppd w=1u l={(r_c1-70)*1.006u/258.4}
-xrc1n x1n  vgn  vss rppd w=1u l={(r_c1-70)*1.006u/258.4}
-xrc2p x2p  vgp  vss rppd w=1u l={(r_c2-70)*1.006u/258.4}
-xrc2n x2n  vgn  vss rppd w=1u l={(r_c2-70)*1.006u/258.4}
-xrbp  vinp vgp  vss rppd w=1u l={(r_b-70)*1.006u/258.4}
-xrbn  vinn vgn  vss rppd w=1u l={(r_b-70)*1.006u/258.4}
-xrfp  vgp  outn vss rppd w=1u l={(r_f-70)*1.006u/258.4}
-xrfn  vgn  outp vss rppd w=1u l={(r_f-70)*1.006u/258.4}
+xnet  x1p  x1n  x2p  x2n  vinp vinn vgp vgn outp outn vss summer_network
 xamp  vgp  vgn  op   on   vcm vbn vdd vss summer_amp
-cw1   vgp  vss 3f
-cw2   vgn  vss 3f
 .ends tb_summer
 
 * ------------------------------------------------------------------------------
-* Input source and main DAC stand-ins around a loop filter copy
+* Input source and main DAC stand-ins around the loop filter
 * ------------------------------------------------------------------------------
 .subckt tb_front o1p o1n x1p x1n o2p o2n x2p x2n vinp vinn vcm vbn vbp vdd vss
 rsp   vcm  vinp 100

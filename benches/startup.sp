@@ -4,6 +4,7 @@ startup: whole modulator after a 100 ns supply ramp
 * ------------------------------------------------------------------------------
 .include $ROOT/circuits/loop_filter.sp
 .include $ROOT/circuits/quantizer.sp
+.include $ROOT/circuits/feedback.sp
 .include $ROOT/circuits/stork_delta.sp
 
 .param vcm=0.65 vrefp=0.75 vrefn=0.55 period=3.125n ramp=100n

@@ -52,23 +52,23 @@ xmcdn   ckdb   ckd    vss    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.
 xmcdp   ckdb   ckd    vdd    vdd   sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ rising ckdb is not timing critical
 
 * decision buffers
-xmian   ia     oa     vss    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ low threshold detects the rising winner early
-xmiap   ia     oa     vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ weak pull-up, half the NMOS
-xmibn   ib     ob     vss    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ matched to mian
-xmibp   ib     ob     vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ matched to miap
+xmian   ia     oa     vss    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ low threshold detects the rising winner early, FO4 into the data pair
+xmiap   ia     oa     vdd    vdd   sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ weak pull-up, half the NMOS
+xmibn   ib     ob     vss    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ matched to mian
+xmibp   ib     ob     vdd    vdd   sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  $ matched to miap
 
 * clocked inverters, transparent while ckd is high
 * md and mb hold d and db between ckd pulses and are set by the first pulse after
 * power-up. A testbench that must start resolved can set them with .ic or .nodeset,
 * for example v(xcmp1.md)=0 v(xcmp1.mb)={vdd} for d high.
-xmdp1   xdp    ia     vdd    vdd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u      $ series pair, FO2 into the d and df stages
-xmdp2   md     ckdb   xdp    vdd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u      $ clocked PMOS
-xmdn2   md     ckd    xdn    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ clocked NMOS, 2/3 of the data NMOS matches the late ckdb edge
-xmdn1   xdn    ia     vss    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ series pair
-xmbp1   xbp    ib     vdd    vdd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u      $ matched to mdp1
-xmbp2   mb     ckdb   xbp    vdd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u      $ matched to mdp2
-xmbn2   mb     ckd    xbn    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ matched to mdn2
-xmbn1   xbn    ib     vss    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ matched to mdn1
+xmdp1   xdp    ia     vdd    vdd   sg13_lv_pmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u       $ data PMOS, wide so that the clocked PMOS alone limits the rise
+xmdp2   md     ckdb   xdp    vdd   sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u      $ clocked PMOS, kept within reach of the local ckdb inverter
+xmdn2   md     ckd    xdn    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ clocked NMOS, small because every um on ckd delays it by about 3 ps at ss
+xmdn1   xdn    ia     vss    vss   sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u       $ data NMOS, wide so that the clocked NMOS alone limits the fall
+xmbp1   xbp    ib     vdd    vdd   sg13_lv_pmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u       $ matched to mdp1
+xmbp2   mb     ckdb   xbp    vdd   sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u      $ matched to mdp2
+xmbn2   mb     ckd    xbn    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ matched to mdn2
+xmbn1   xbn    ib     vss    vss   sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u       $ matched to mdn1
 
 * DC ties
 * md equals db and mb equals d while the outputs rest, and both pairs switch the same
@@ -84,12 +84,15 @@ xmhbp   mb     vss    d      vdd   sg13_lv_pmos w=0.15u l=2u ng=1 as=0.0435p ad=
 * ------------------------------------------------------------------------------
 
 * main and fast DAC outputs
-* A rising md waits for ckdb. The weak clocked NMOS and pull-ups narrower than the
-* NMOS slow the falling md and the rising d to match, so that d and db cross mid-way.
-xmdn    d      md     vss    vss   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ FO4 into 25 fF
-xmdp    d      md     vdd    vdd   sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.01p ad=1.01p ps=7.58u pd=7.58u    $ pull-up of 7/8 of the NMOS, see above
-xmdbn   db     mb     vss    vss   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ matched to mdn
-xmdbp   db     mb     vdd    vdd   sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.01p ad=1.01p ps=7.58u pd=7.58u    $ matched to mdp
+* A rising md waits for ckdb, so the rising line leads and d and db cross at about
+* two thirds of the supply. That is kept on purpose: the DAC unit tails then dip
+* less while the current moves. At ss and -40 C the unit cascode has about 60 mV
+* across it, and a crossing at mid-way pushed it into triode and moved the 1% point
+* of the DAC current out by 0.4 ns. The glitch ratio moved by less than 0.02.
+xmdn    d      md     vss    vss   sg13_lv_nmos w=7u l=0.13u ng=1 as=2.03p ad=2.03p ps=14.6u pd=14.6u      $ FO3 into about 22 fF of d and cn lines and gates
+xmdp    d      md     vdd    vdd   sg13_lv_pmos w=7u l=0.13u ng=1 as=2.03p ad=2.03p ps=14.6u pd=14.6u      $ equal to the NMOS, so that the rising line leads
+xmdbn   db     mb     vss    vss   sg13_lv_nmos w=7u l=0.13u ng=1 as=2.03p ad=2.03p ps=14.6u pd=14.6u      $ matched to mdn
+xmdbp   db     mb     vdd    vdd   sg13_lv_pmos w=7u l=0.13u ng=1 as=2.03p ad=2.03p ps=14.6u pd=14.6u      $ matched to mdp
 xmfn    df     md     vss    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ FO4 into 12 fF
 xmfp    df     md     vdd    vdd   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ equal to the NMOS
 xmfbn   dfb    mb     vss    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ matched to mfn

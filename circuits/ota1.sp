@@ -9,24 +9,27 @@
 * ------------------------------------------------------------------------------
 * rppd lengths come from 258.4 ohm per square and 35 ohm per contact head
 * at 1 um width, tt table. MIM sides assume 1.5 fF/um^2 plus 2 fF of edge.
-.param ccomp  = 115f
+* ccomp holds 50 deg at slow_cold with the larger input pair on the virtual
+* ground. cbyp and ccm grow with the load gates, which L 0.5u triples. The
+* load W/L keeps the CMFB injectors in range at ff, 125 C and 1.08 V.
+.param ccomp  = 140f
 .param rzero  = 1.2k
 .param rload  = 80k
-.param cbyp   = 100f
+.param cbyp   = 130f
 .param rsense = 40k
 .param rdeg   = 25k
-.param ccm    = 50f
+.param ccm    = 65f
 
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
-xm1a  n1a  inp  tail vss  sg13_lv_nmos w=40u  l=0.5u  ng=8  as=11.6p  ad=11.6p  ps=80.58u  pd=80.58u  ; gm/ID 13 at L 0.5u, tt table, V_GS 0.47 V at slow_cold
-xm1b  n1b  inn  tail vss  sg13_lv_nmos w=40u  l=0.5u  ng=8  as=11.6p  ad=11.6p  ps=80.58u  pd=80.58u  ; gm/ID 13 at L 0.5u, tt table, V_GS 0.47 V at slow_cold
+xm1a  n1a  inp  tail vss  sg13_lv_nmos w=80u   l=0.56u ng=16 as=23.2p  ad=23.2p  ps=160.58u pd=160.58u ; 45 um2 for 0.6 mV of vt sigma, gm/ID 16 at tt keeps the gate at 280 fF
+xm1b  n1b  inn  tail vss  sg13_lv_nmos w=80u   l=0.56u ng=16 as=23.2p  ad=23.2p  ps=160.58u pd=160.58u ; 45 um2 for 0.6 mV of vt sigma, gm/ID 16 at tt keeps the gate at 280 fF
 xm0   tail vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=40    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 40 units, 400 uA
 
 * loads
-xm3a  n1a  cm1  vdd  vdd  sg13_lv_pmos w=48u  l=0.25u ng=8  as=13.92p ad=13.92p ps=96.58u  pd=96.58u  ; gm/ID 11 at L 0.25u, gm/gds 43, tt table
-xm3b  n1b  cm1  vdd  vdd  sg13_lv_pmos w=48u  l=0.25u ng=8  as=13.92p ad=13.92p ps=96.58u  pd=96.58u  ; gm/ID 11 at L 0.25u, gm/gds 43, tt table
+xm3a  n1a  cm1  vdd  vdd  sg13_lv_pmos w=80u   l=0.5u  ng=16 as=23.2p  ad=23.2p  ps=160.58u pd=160.58u ; l 0.5u for 0.4% of length error, W/L 160 sets the vsg that xm5 mirrors
+xm3b  n1b  cm1  vdd  vdd  sg13_lv_pmos w=80u   l=0.5u  ng=16 as=23.2p  ad=23.2p  ps=160.58u pd=160.58u ; l 0.5u for 0.4% of length error, W/L 160 sets the vsg that xm5 mirrors
 xr1a  n1a  cm1  vss  rppd w=0.5u l={(rload-140)*0.506u/258.4}                                          ; 14x the stage output resistance
 xr1b  n1b  cm1  vss  rppd w=0.5u l={(rload-140)*0.506u/258.4}                                          ; 14x the stage output resistance
 
@@ -37,8 +40,8 @@ xc1b  n1b  cm1  cap_cmim w={sqrt((cbyp-2f)/1.5e-3)} l={sqrt((cbyp-2f)/1.5e-3)}
 
 * The cross-coupled pair cancels about 80% of the stage output conductance,
 * which lifts the dc gain by 8 dB. Wider devices latch the stage at fast_cold.
-xm4a  n1a  n1b  vdd  vdd  sg13_lv_pmos w=3.5u l=0.25u ng=1  as=1.015p ad=1.015p ps=7.58u  pd=7.58u  ; gm 0.14 mS at load density, tt
-xm4b  n1b  n1a  vdd  vdd  sg13_lv_pmos w=3.5u l=0.25u ng=1  as=1.015p ad=1.015p ps=7.58u  pd=7.58u  ; gm 0.14 mS at load density, tt
+xm4a  n1a  n1b  vdd  vdd  sg13_lv_pmos w=6.1u  l=0.5u  ng=1  as=1.769p ad=1.769p ps=12.78u  pd=12.78u  ; gm 0.15 mS at load density, tt, 80% of the stage output conductance
+xm4b  n1b  n1a  vdd  vdd  sg13_lv_pmos w=6.1u  l=0.5u  ng=1  as=1.769p ad=1.769p ps=12.78u  pd=12.78u  ; gm 0.15 mS at load density, tt, 80% of the stage output conductance
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation

@@ -56,9 +56,9 @@ cw5   cmx  vss 1f
 .ends summer_amp
 
 * ------------------------------------------------------------------------------
-* Summer
+* Resistor network
 * ------------------------------------------------------------------------------
-.subckt summer x1p x1n x2p x2n vinp vinn vgp vgn outp outn vcm vbn vbp vdd vss
+.subckt summer_network x1p x1n x2p x2n vinp vinn vgp vgn outp outn vss
 
 * rppd lengths come from 258.4 ohm per square and 35 ohm per contact head
 * at 1 um width, tt table. MIM sides assume 1.5 fF/um^2 plus 2 fF of edge.
@@ -77,10 +77,20 @@ xrbn  vinn vgn  vss  rppd w=1u l={(r_b-70)*1.006u/258.4}
 xrfp  vgp  outn vss  rppd w=1u l={(r_f-70)*1.006u/258.4}
 xrfn  vgn  outp vss  rppd w=1u l={(r_f-70)*1.006u/258.4}
 
-xamp  vgp  vgn  outp outn vcm vbn vdd vss summer_amp
-
 * wire estimates
 cw1   vgp  vss 3f
 cw2   vgn  vss 3f
+
+.ends summer_network
+
+* ------------------------------------------------------------------------------
+* Summer
+* ------------------------------------------------------------------------------
+* The stability testbench repeats these two instances with the amplifier
+* output opened, so a change of their connections must be made there too.
+.subckt summer x1p x1n x2p x2n vinp vinn vgp vgn outp outn vcm vbn vbp vdd vss
+
+xnet  x1p  x1n  x2p  x2n  vinp vinn vgp vgn outp outn vss summer_network
+xamp  vgp  vgn  outp outn vcm vbn vdd vss summer_amp
 
 .ends summer

@@ -105,11 +105,11 @@ signoff/pending and are not covered yet.
      - Peak SQNR is quoted below the overload amplitude.
      - model/loop.py skips records whose sampled quantizer input exceeds 1 + 3/7 FS_q
 
-2 Second review
-===============
+2 Review of the revised plan
+============================
 
 A second reading of the plan and the specification found four more cases. They are listed here
-with what the design now does about each.
+with what the design now does about each, under labels P1 to P4.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ with what the design now does about each.
      - Severity
      - Fix
      - Covered by
-   * - S1
+   * - P1
      - The plan's own delay budget (ckd at 0.45 ns, retiming, driver, a 400 MHz summer) puts alpha
        near 0.33 Ts at the slow corners, well above the 0.22 Ts that the coefficients allowed.
      - serious
@@ -132,14 +132,14 @@ with what the design now does about each.
        are listed as open.
      - delay_ns of the settle bench, model/loop.py sweep, dc bench at every corner; the crossing
        runs are pending
-   * - S2
+   * - P2
      - The compliance bench swept down from vcm, so a stack already out of saturation at vcm still
        read a positive margin.
      - serious
      - The sweep starts well above vcm. Compliance is the output voltage at which the unit current
        falls 1% below its saturated value, so the margin can be negative.
      - compliance bench (dac_compliance)
-   * - S3
+   * - P3
      - A self-biased dac_ref can stay off after a slow supply ramp, and the start-up bench compared
        the reference only with its own final value.
      - serious
@@ -147,7 +147,7 @@ with what the design now does about each.
        the voltage across R_ref against vrefp - vrefn, and a slow-ramp bench runs the bias and
        reference blocks alone.
      - startup bench (startup), startup_slow bench (own row dac_ref_slow_start)
-   * - S4
+   * - P4
      - The output encoder had no ports, output code, capture edge or latency, so the flow could
        leave the t inputs unconstrained.
      - major
@@ -155,3 +155,94 @@ with what the design now does about each.
        complement code n - 4 one cycle later. The flow constrains t0..t6 with the arrival times
        of the quantizer outputs after clk.
      - encoder and flow benches (pending)
+
+3 Review of the first cut
+=========================
+
+The first cut was read as netlists and waveforms from a sign-off run, and the plan for the drawn
+array, the model and the output encoder was read against the specification. Findings D1 to D6
+concern the first cut and S1 to S6 the extended plan. Parts of the model and the encoder are not
+built yet, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The glitch testbench drove both arrays from bench inverters, while the cancellation depends
+       on the crossing and edge rates of the comparator's own drivers.
+     - major
+     - Both arrays are driven by a quantizer each, with identical stepped inputs. The driven array
+       is wired through the product's parent feedback, the other has its cancellation gates tied
+       to vss.
+     - glitch testbench (row glitch in both configurations), fault cancel_pair_miswired
+   * - D2
+     - The stability testbench rebuilt the loop filter and summer from copied values, so a changed
+       C1, R_g or R_F left the rows judging the old ones.
+     - major
+     - The passive networks are subcircuits of loop_filter.sp and summer.sp, and the testbench
+       instantiates them with each amplifier output opened.
+     - stability testbench; make stability-follow changes C1 to 200 fF and R_F to 3.00 kOhm in a
+       copy and fails unless a figure moves (ota1 55.7 to 61.5 deg, summer 91.2 to 85.7 deg at tt)
+   * - D3
+     - DC accuracy under mismatch was not covered, with 0.57 %FS left to the limit.
+     - serious
+     - The DC error is budgeted as 1 %FS of systematic error and 1 %FS for three sigma of
+       mismatch. dac_ref was mended (R_ref length, amplifier sizing, mirror drain voltages). ota1
+       and dac_ref device sizes were revised for the width and length errors of the kit.
+     - dcerror testbench, project rows dc_mismatch_pos and dc_mismatch_neg (30 seeds);
+       make dc-seeds, recorded in the README
+   * - D4
+     - The transistor loop shows more in-band noise in bins 7 to 11 than its ideal loop.
+     - major
+     - Not built yet. The model's tt comparison on the tone record will name the cause.
+     - model bench and its tone comparison (pending)
+   * - D5
+     - The two README commands did not set up a fresh machine.
+     - minor
+     - make test and make tone install the packages of requirements.txt first, and make tone says
+       what it runs and how long it takes.
+     - a fresh clone running the two commands
+   * - D6
+     - Phase margin was unknown with slow transistors and fast capacitors.
+     - major
+     - The crossing runs include the stability testbench at slow devices with fast passives.
+     - doc/crossings.rst (ota2 49.9 deg, the lowest differential margin there)
+   * - S1
+     - An open-loop replay of the transistor codes through the model's filter diverges.
+     - serious
+     - Not built yet. The swing comparison runs the model closed loop on the same input.
+     - swing bench, rows model_swing1 and model_swing2 (pending)
+   * - S2
+     - Long data lines to the far switch cells would use up the settling margin.
+     - serious
+     - The switch cells sit at a pitch of 5.5 um under the array centre, with d and cp and db and
+       cn lines drawn as mirror images of 0.5 fF each. Wire estimates went into the schematic
+       before drawing, and the comparator's drivers were resized.
+     - rows dac_settling and glitch on the extracted array
+   * - S3
+     - CI would not fit a machine of two cores.
+     - major
+     - CI logs the CPU time of every run and projects it on two cores. Whole-modulator
+       transients run with trtol 10.
+     - the CPU table that .ci/run prints, recorded in the README
+   * - S4
+     - Some model parameters could not come from the named testbenches.
+     - major
+     - Not built yet. The model command will simulate units and thresholds at its own corner.
+     - model bench (pending)
+   * - S5
+     - Jitter of 0.5 ps cannot be placed on the model's time grid.
+     - minor
+     - Not built yet. Jitter will enter as a charge error at each DAC edge.
+     - model test against the analytic jitter noise (pending)
+   * - S6
+     - A valid bit counted from the reset pin flags the cleared registers.
+     - minor
+     - Not built yet. A valid bit will travel beside the data through both stages.
+     - encoder bench and reset test (pending)

@@ -95,3 +95,63 @@ After the switching spike the DAC current approached its final value with a time
 W 2 um and L 0.3 um. The main DAC switches are now W 1 um and L 0.13 um with cancellation devices of
 half that width. Compliance still has 338 mV of margin at slow_cold and the glitch ratio is 0.25
 at slow_hot (compliance and glitch testbenches, schematic).
+
+4 DC accuracy
+=============
+
+4.1 DAC full scale off V_FS/R_in by up to 2.75%
+-----------------------------------------------
+
+A static testbench of integrator 1 (dcerror: its own input network, ota1 with a resistive DC
+feedback, dac_ref and dac_main at codes 0 to 7) put the DAC full scale 0.59% above V_FS/R_in at
+tt, 1.6% above at slow_cold and 2.75% below at slow_hot, which alone is 1.4 %FS of error at
++0.5 FS (schematic, no mismatch). Three causes were found. R_ref was drawn 13.2 um long, which
+gives 3.46 kOhm once its contact heads are counted, so the reference current was 1.15% high. The
+PMOS mirror leg xpref worked at 0.33 V of vsd and the leg xpbn that feeds the array diode at
+about 0.53 V, which at 1.08 V and 125 C made a ratio error of a few percent. The dac_ref
+amplifier had a systematic offset, because the vds of its mirror load differed by 40 mV. R_ref is
+now 13.35 um long, two R_ref segments in xpbn's drain bring its vsd near that of xpref, and the
+amplifier's load runs at the current density of the mirror. The static full-scale error is now
+-0.15, 0.21, -1.71 and -0.09% at tt, slow_cold, slow_hot and fast_cold (dcerror testbench,
+schematic).
+
+4.2 dac_ref amplifier in triode at slow_hot
+-------------------------------------------
+
+The first attempt at a lower offset took the amplifier's pair to W 20 um and L 5 um. At ss,
+1.08 V and 125 C that pair works deep in weak inversion with only 0.27 V of vgs, so its drains
+sat 0.11 to 0.15 V above the tail and the amplifier lost its gain. The voltage across R_ref came
+out 8 mV low and the DAC full scale 6% low. The pair is now W 10 um and L 10 um, which keeps the
+same area and lifts vgs to about 0.38 V, so the drains sit 0.2 V above the tail at slow_hot.
+
+4.3 Mismatch part of the DC error over budget
+---------------------------------------------
+
+The DC error is budgeted as 1 %FS of systematic error over the corners and 1 %FS for three sigma
+of mismatch at typical. With 30 mismatch seeds at tt the dcerror testbench read a sigma of
+0.82 %FS at +0.5 FS before the fixes of section 4.1, and 0.79 %FS after them. The parts were an
+ota1 input offset of 1.8 mV sigma (0.36 %FS), a DAC full-scale sigma of 0.69% (0.35 %FS at
+0.5 FS) and the common-mode return sources. The kit draws a width error of 4 nm and a length
+error of 2 nm for each instance, which do not shrink with gate area and are shared by all m
+copies of an instance. They dominate in devices of W 2 um with m and in ota1's loads of
+L 0.25 um.
+
+5 Layout
+========
+
+5.1 Contact spacing at the tie ring
+-----------------------------------
+
+The first DRC run of the drawn dac_main gave ten Cnt.b errors. The vertical ties of the ring
+overlapped the tie strips under the rows, so their contacts fell 0.18 um apart or closer. The
+strips now end at the inner edge of the ring, and the kit's deck reports no error.
+
+5.2 Junction area of the cancellation devices
+---------------------------------------------
+
+A cancellation device has its source and drain on one net, so Magic extracts one merged
+terminal. The netlist writer then gives the other terminal the junction area of the whole
+node's Metal1, about 10 um^2. With one output riser drawn 1 um longer than the other, the two
+outputs carried unequal lumps (8.76 and 10.86 um^2). Both risers are now drawn to full length,
+so the lumps are equal. They still overstate each output's junction capacitance by about 15 to
+20 fF, which sits at the virtual ground of integrator 1.

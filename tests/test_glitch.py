@@ -70,3 +70,25 @@ def test_missing_and_garbled_files_fail(tmp_path):
     (tmp_path / "glitch.txt").write_text("0 0 0 1 0\n")
     with pytest.raises(SystemExit):
         main([str(tmp_path)])
+
+
+def write_records(tmp_path, driven_codes, tied_codes):
+    driven = record(driven_codes, [0] + [1e-15] * (CYCLES - 1))
+    tied = record(tied_codes, [0] + [2e-15] * (CYCLES - 1))
+    np.savetxt(tmp_path / "glitch.txt", np.column_stack([time, clk, time, driven, time, tied]))
+
+
+@pytest.mark.parametrize("driven_codes, tied_codes", [([0, 7, 0, 7, 0, 7], [0, 7, 0, 7, 7, 7]),
+                                                      ([0, 7, 0, 7, 7, 7], [0, 7, 0, 7, 0, 7])])
+def test_steps_in_other_periods_fail(tmp_path, driven_codes, tied_codes):
+    write_records(tmp_path, driven_codes, tied_codes)
+    with pytest.raises(SystemExit):
+        main([str(tmp_path)])
+
+
+@pytest.mark.parametrize("driven_codes, tied_codes", [([0, 7, 0, 3, 4, 4], [0, 7, 0, 4, 3, 3]),
+                                                      ([0, 7, 0, 4, 3, 3], [0, 7, 0, 3, 4, 4])])
+def test_other_code_steps_fail(tmp_path, driven_codes, tied_codes):
+    write_records(tmp_path, driven_codes, tied_codes)
+    with pytest.raises(SystemExit):
+        main([str(tmp_path)])
