@@ -128,13 +128,34 @@ same area and lifts vgs to about 0.38 V, so the drains sit 0.2 V above the tail 
 ---------------------------------------------
 
 The DC error is budgeted as 1 %FS of systematic error over the corners and 1 %FS for three sigma
-of mismatch at typical. With 30 mismatch seeds at tt the dcerror testbench read a sigma of
-0.82 %FS at +0.5 FS before the fixes of section 4.1, and 0.79 %FS after them. The parts were an
+of mismatch at typical, which allows a sigma of 0.333 %FS. With 30 mismatch seeds at tt the
+dcerror testbench read a sigma of 0.82 %FS at +0.5 FS before the fixes of section 4.1, and
+0.79 %FS after them. The parts were an
 ota1 input offset of 1.8 mV sigma (0.36 %FS), a DAC full-scale sigma of 0.69% (0.35 %FS at
 0.5 FS) and the common-mode return sources. The kit draws a width error of 4 nm and a length
 error of 2 nm for each instance, which do not shrink with gate area and are shared by all m
 copies of an instance. They dominate in devices of W 2 um with m and in ota1's loads of
-L 0.25 um.
+L 0.25 um. The mirror legs and common-mode returns of dac_ref are now multi-finger devices of
+L 4 and 6 um, R_ref is W 4 um, the dac_ref amplifier has a pair of W 40 um and L 10 um on a
+60 uA tail, and ota1 has a pair of W 80 um and L 0.56 um with loads of L 0.5 um. The sigma is now
+0.26 %FS at +0.5 FS and 0.29 %FS at -0.5 FS (dcerror testbench, 30 seeds at tt, schematic). The
+larger ota1 pair lowers the crossover of the integrator 1 loop by 22 to 29%.
+
+4.4 DAC unit sources against a diode at full vds
+------------------------------------------------
+
+The unit sources sit at 0.30 to 0.32 V behind their cascodes, while the reference diode xdbn had
+its drain on its gate at about 0.48 V. The unit current came out 1.7% (tt) to 4.6% (slow_hot)
+below a quarter of the diode current. xdbn now closes its loop through a cascode replica (xcbn),
+so its drain sits where the unit sources sit, and the units match it within 0.3%.
+
+4.5 Offset counted twice in the static testbench
+------------------------------------------------
+
+The dcerror testbench closes ota1 with 20 kOhm resistors in place of C1. Its first measurement
+balanced the code where x1 crossed zero, which left the current of the ota1 offset in those
+resistors and weighed every mV of offset as 0.3 %FS instead of the 0.2 %FS that R_in gives in
+the modulator. The measurement now balances where the resistor current x1 + vg1 crosses zero.
 
 5 Layout
 ========
@@ -155,3 +176,29 @@ node's Metal1, about 10 um^2. With one output riser drawn 1 um longer than the o
 outputs carried unequal lumps (8.76 and 10.86 um^2). Both risers are now drawn to full length,
 so the lumps are equal. They still overstate each output's junction capacitance by about 15 to
 20 fF, which sits at the virtual ground of integrator 1.
+
+6 DAC timing and glitch on the drawn array
+==========================================
+
+6.1 Settling at slow_cold on the extracted array
+------------------------------------------------
+
+With the floorplan estimates in the schematic (8 fF on every d, db, cp and cn line) the old
+drivers left d and db both low for longer, the unit tail dipped, and the cascode, which has only
+about 63 mV across it at ss and -40 C, left saturation. The settle testbench read 1.94 ns at
+slow_cold. The comparator's drivers and retiming inverters were widened, which brought the
+schematic with estimates to 1.05 ns. The drawn array has short data lines (0.5 fF) but source
+nets of 10 to 34 fF, and after each switching dip the cascode source recovers with a time
+constant of C_src/gm of the cascode. The extracted array reads 1.12 to 1.13 ns at slow_cold. A
+schematic with no wire load reads 1.01 ns, with 15 fF on each source net 1.11 ns. Lowering vbc by
+a replica at an eighth and a sixteenth of the source density gave 1.113 and 1.118 ns, so the
+cascode's headroom is not the limit, and neither change was kept. The row stays open.
+
+6.2 Cancellation width on the product's drivers
+-----------------------------------------------
+
+The cancellation devices were sized at 0.65 of the switch width on bench inverters. Driven by
+the comparators' own output stages, whose d and db cross at 0.64 to 0.74 of vdd, the array was
+overcancelled at fast_cold: the glitch ratio read 0.371 on the schematic and 0.392 on the
+extracted array. At 0.6 of the switch width the extracted array reads 0.110, 0.098, 0.291 and
+0.272 at tt, slow_hot, slow_cold and fast_cold (glitch testbench).
