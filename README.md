@@ -64,6 +64,10 @@ Each row lists the worst value over the corners that it names (tt, slow_hot, slo
 | dac_ref_stability | phase margin | >= 45 deg | 67.8 deg | slow_cold | schematic |
 | dac_ref_slow_start (project row) | startup_slow.ref_error_pct | <= 2 % | 0.16 % | fast_cold | schematic |
 
+The tone SNDR fell from 49.8 dB in the previous release to 42.9 dB, 2.9 dB above its limit. The
+circuits changed in the comparator drivers, dac_ref, ota1 (whose loop crossover is 22 to 29%
+lower) and the drawn array, and the bins that carry the excess have not been examined yet.
+
 The four rows of the main DAC are given on the extracted array and, for comparison, on its
 schematic without wire loads (`signoff sim ... --schematic`, same tree). The glitch row is also
 judged on the array alone in signoff/dac_main.toml, with the same result.
