@@ -78,8 +78,12 @@ def same_steps(time, clk, driven, tied):
     return driven_charges, tied_charges
 
 
+def worst(charges):
+    return float(np.max(np.abs(charges)))
+
+
 def worst_charge(time, clk, current):
-    return float(np.max(np.abs(step_charges(time, clk, current))))
+    return worst(step_charges(time, clk, current))
 
 
 def main(arguments):
@@ -87,8 +91,7 @@ def main(arguments):
     try:
         time, (clk, driven, tied) = read_wrdata(folder / RECORD_FILE, 3)
         driven_charges, tied_charges = same_steps(time, clk, driven, tied)
-        driven_charge = float(np.max(np.abs(driven_charges)))
-        tied_charge = float(np.max(np.abs(tied_charges)))
+        driven_charge, tied_charge = worst(driven_charges), worst(tied_charges)
         if tied_charge <= 0:
             raise MeasurementError("the tied-off array shows no glitch to compare with")
         print(figure("driven_fc", driven_charge * 1e15))
