@@ -78,17 +78,12 @@ def write_records(tmp_path, driven_codes, tied_codes):
     np.savetxt(tmp_path / "glitch.txt", np.column_stack([time, clk, time, driven, time, tied]))
 
 
+# steps in other periods, then other code steps in the same periods, each in both orders
 @pytest.mark.parametrize("driven_codes, tied_codes", [([0, 7, 0, 7, 0, 7], [0, 7, 0, 7, 7, 7]),
-                                                      ([0, 7, 0, 7, 7, 7], [0, 7, 0, 7, 0, 7])])
-def test_steps_in_other_periods_fail(tmp_path, driven_codes, tied_codes):
-    write_records(tmp_path, driven_codes, tied_codes)
-    with pytest.raises(SystemExit):
-        main([str(tmp_path)])
-
-
-@pytest.mark.parametrize("driven_codes, tied_codes", [([0, 7, 0, 3, 4, 4], [0, 7, 0, 4, 3, 3]),
+                                                      ([0, 7, 0, 7, 7, 7], [0, 7, 0, 7, 0, 7]),
+                                                      ([0, 7, 0, 3, 4, 4], [0, 7, 0, 4, 3, 3]),
                                                       ([0, 7, 0, 4, 3, 3], [0, 7, 0, 3, 4, 4])])
-def test_other_code_steps_fail(tmp_path, driven_codes, tied_codes):
+def test_records_that_disagree_fail(tmp_path, driven_codes, tied_codes):
     write_records(tmp_path, driven_codes, tied_codes)
     with pytest.raises(SystemExit):
         main([str(tmp_path)])
