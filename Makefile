@@ -49,7 +49,7 @@ test: $(SETUP)
 
 tone: $(SETUP) gds
 	@echo "tone: the whole modulator on transistors with the extracted dac_main, tt, 300 clock"
-	@echo "tone: cycles on one core; about 16 minutes, then doc/spectrum_tone.png"
+	@echo "tone: cycles on one core; about 12 minutes, then doc/spectrum_tone.png"
 	signoff sim $(CONFIG) tone --corner tt
 	$(PYTHON) -m measure.plot_spectrum $(RUNS).sim.tone/spec/tone/tt doc/spectrum_tone.png \
 	    "Schematic, tt, 1.2 V, 27 C"
