@@ -126,8 +126,9 @@ def ideal():
     }
 
 
-# Plausible ranges. They exist to catch a value given in the wrong unit
-# (ns for s, nV for V, mV for V), not to judge a corner.
+# Plausible ranges, the RC products as a ratio to their nominal value. They
+# exist to catch a value given in the wrong unit (ns for s, nV for V, mV for
+# V), not to judge a corner.
 RANGES = {
     "ota1_dc_gain":  (1.0, math.inf),
     "ota1_ugf_hz":   (1e7, math.inf),
