@@ -286,6 +286,18 @@ def cells():
         box(METAL2, x0, y - 0.2, x1, y + 0.2)
         label(M2_TEXT, name, x0 + 0.2, y)
 
+    # vbc bounces at every code change and lies beside outn alone, so a vss
+    # shield runs between them; its mirror below outp keeps both loads equal
+    x0, x1 = CELL_X[0] - 3.5, CELL_X[-1] + 3.5
+    shields = (SWITCH_Y + 1.59, SWITCH_Y + 3.81)
+    for y in shields:
+        box(METAL2, x0, y - 0.13, x1, y + 0.13)
+    for gap in range(UNITS + 1):
+        gx = CELL_X[0] - 2.75 + gap * CELL_PITCH
+        for y in shields:
+            via(gx, y)
+        box(METAL1, gx - 0.15, RING_Y + 0.25, gx + 0.15, shields[1])
+
 
 # ------------------------------------------------------------------------------
 # Substrate ties: a ring, and a strip under every row
