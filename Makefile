@@ -13,7 +13,7 @@ SCRATCH          ?= /tmp/stork-delta-values
 SETUP   := build/.requirements
 
 .PHONY: all setup build tables gds layout-plot test tone bench signoff dc-seeds loop crossings \
-        stability-follow clean
+        stability-follow encoder-vectors clean
 
 all: build test
 
@@ -89,6 +89,12 @@ stability-follow:
 
 loop:
 	$(PYTHON) model/loop.py --alpha 0.22 --alphas 0.15 0.2 0.29 --rcs 0.8 1.0 1.235 --summer-gain 0.784
+
+# ------------------------------------------------------------------------------
+# Output encoder
+# ------------------------------------------------------------------------------
+encoder-vectors: $(SETUP)
+	$(PYTHON) model/encoder_vectors.py --out tests/cases/encoder_vectors.txt
 
 clean:
 	rm -rf build
