@@ -7,13 +7,15 @@ PYTHON  ?= python3
 RUNS    := build/signoff/stork_delta
 
 CROSSINGS        := benches/dev/crossings.toml
+TARRIVAL         := benches/dev/tarrival.toml
+TARRIVAL_CORNERS := tt,slow_hot,slow_cold,fast_cold
 CROSSING_CORNERS := slow_cold,fast_hot_low,slow_cold_fast_rc,fast_hot_slow_rc
 SCRATCH          ?= /tmp/stork-delta-values
 
 SETUP   := build/.requirements
 
 .PHONY: all setup build tables gds layout-plot test tone bench signoff dc-seeds loop crossings \
-        stability-follow encoder-vectors clean
+        stability-follow encoder-vectors tarrival clean
 
 all: build test
 
@@ -95,6 +97,10 @@ loop:
 # ------------------------------------------------------------------------------
 encoder-vectors: $(SETUP)
 	$(PYTHON) model/encoder_vectors.py --out tests/cases/encoder_vectors.txt
+
+# Arrival of t after clk over the corners, for the input delays of flow/encoder.sdc.
+tarrival:
+	signoff sim $(TARRIVAL) tarrival --corner $(TARRIVAL_CORNERS) -j 2
 
 clean:
 	rm -rf build
