@@ -15,7 +15,7 @@ SCRATCH          ?= /tmp/stork-delta-values
 SETUP   := build/.requirements
 
 .PHONY: all setup build tables gds layout-plot test tone bench signoff dc-seeds loop crossings \
-        stability-follow encoder-vectors tarrival clean
+        stability-follow encoder-vectors tarrival flow clean
 
 all: build test
 
@@ -97,6 +97,10 @@ loop:
 # ------------------------------------------------------------------------------
 encoder-vectors: $(SETUP)
 	$(PYTHON) model/encoder_vectors.py --out tests/cases/encoder_vectors.txt
+
+# The stock OpenROAD flow on the encoder, built in build/flow.
+flow:
+	$(PYTHON) -m measure.flow
 
 # Arrival of t after clk over the corners, for the input delays of flow/encoder.sdc.
 tarrival:
