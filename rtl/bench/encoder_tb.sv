@@ -5,6 +5,7 @@
 
 module encoder_tb;
 
+    // t changes inside the 0.375 to 0.926 ns arrival window of the quantizer.
     localparam real PERIOD   = 3.125;
     localparam real ARRIVAL  = 0.70;
     localparam real SAMPLE   = 3.00;
