@@ -7,13 +7,15 @@ PYTHON  ?= python3
 RUNS    := build/signoff/stork_delta
 
 CROSSINGS        := benches/dev/crossings.toml
+TARRIVAL         := benches/dev/tarrival.toml
+TARRIVAL_CORNERS := tt,slow_hot,slow_cold,fast_cold
 CROSSING_CORNERS := slow_cold,fast_hot_low,slow_cold_fast_rc,fast_hot_slow_rc
 SCRATCH          ?= /tmp/stork-delta-values
 
 SETUP   := build/.requirements
 
 .PHONY: all setup build tables gds layout-plot test tone bench signoff dc-seeds loop crossings \
-        stability-follow clean
+        stability-follow encoder-vectors tarrival flow clean
 
 all: build test
 
@@ -89,6 +91,20 @@ stability-follow:
 
 loop:
 	$(PYTHON) model/loop.py --alpha 0.22 --alphas 0.15 0.2 0.29 --rcs 0.8 1.0 1.235 --summer-gain 0.784
+
+# ------------------------------------------------------------------------------
+# Output encoder
+# ------------------------------------------------------------------------------
+encoder-vectors: $(SETUP)
+	$(PYTHON) model/encoder_vectors.py --out tests/cases/encoder_vectors.txt
+
+# The stock OpenROAD flow on the encoder, built in build/flow.
+flow:
+	$(PYTHON) -m measure.flow
+
+# Arrival of t after clk over the corners, for the input delays of flow/encoder.sdc.
+tarrival:
+	signoff sim $(TARRIVAL) tarrival --corner $(TARRIVAL_CORNERS) -j 2
 
 clean:
 	rm -rf build
