@@ -18,8 +18,8 @@ TOLERANCE = 0.01
 FINAL_WINDOW = 0.3e-9
 
 
-def settling(time, clk, current):
-    """Settling time and current centroid, both from the clk edge that caused the step.
+def deciding_edge(time, clk, current):
+    """The clk edge that caused the step, with the current before it and at the end.
 
     The final value is the mean over the last FINAL_WINDOW of the record. The
     deciding edge is the last clk rising edge ahead of which the current still
@@ -40,9 +40,15 @@ def settling(time, clk, current):
     if abs(final) <= 0 or len(away) == 0:
         raise MeasurementError("the record holds no step")
     edge, initial = edges[away[-1]], levels[away[-1]]
-    step = final - initial
-    if abs(step) < 0.1 * abs(final):
+    if abs(final - initial) < 0.1 * abs(final):
         raise MeasurementError("the record holds no full-scale step")
+    return edge, initial, final
+
+
+def settling(time, clk, current):
+    """Settling time and current centroid, both from the clk edge that caused the step."""
+    edge, initial, final = deciding_edge(time, clk, current)
+    step = final - initial
 
     after_edge = time >= edge
     outside = np.nonzero(after_edge & (np.abs(current - final) > TOLERANCE * abs(final)))[0]
