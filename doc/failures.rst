@@ -202,3 +202,22 @@ the comparators' own output stages, whose d and db cross at 0.64 to 0.74 of vdd,
 overcancelled at fast_cold: the glitch ratio read 0.371 on the schematic and 0.392 on the
 extracted array. At 0.6 of the switch width the extracted array reads 0.110, 0.098, 0.291 and
 0.272 at tt, slow_hot, slow_cold and fast_cold (glitch testbench).
+
+6.3 In-band noise floor from the cascode bias line
+--------------------------------------------------
+
+With the extracted array in the loop, the tone testbench read 42.9 dB at tt, against 55.0 dB for
+the same design with the dac_main schematic. The extracted spectrum was flat at about -20 dB a
+bin from DC to 16 MHz, so the error entered at the input unshaped. Four copies of the extracted
+netlist were run through the tone testbench at tt, each with one change: as extracted 42.9 dB,
+without the 2.0 fF between vbc and outn 59.8 dB, without the junction lumps of the cancellation
+devices (section 5.2) 59.4 dB, and without any wiring capacitance 67.8 dB. The vbc bar of the
+cascodes lay 0.86 um from the outn bus and far from outp. vbc bounces at every code change by an
+amount that follows the number of switching units, so the coupled charge reached one virtual
+ground alone and was not cancelled by the differential integrator. A vss shield on Metal2 now
+runs between the outn bus and the vbc bar, dropped to the ring tie in every gap between the
+cells, and a mirror shield runs under outp, so that both outputs carry 9.9 fF to vss. The
+coupling from vbc to outn fell to 0.02 fF, and the tone testbench reads 63.3 dB on the extracted
+array at tt (signoff sim of the tone testbench, extracted dac_main). Settling at slow_cold did not
+change (1.124 ns), and the glitch ratio reads 0.094, 0.065, 0.297 and 0.262 at tt, slow_hot,
+slow_cold and fast_cold.
