@@ -92,3 +92,12 @@ loop:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Model parameters
+# ------------------------------------------------------------------------------
+# The model's block simulations at every corner, two corners at a time, about
+# a minute of CPU each.
+.PHONY: model-params
+model-params: gds
+	signoff sim $(CONFIG) model --corner tt,slow_hot,slow_cold,fast_cold -j 2

@@ -27,7 +27,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 
 PERIOD = 3.125e-9
-FULL_SCALE = 0.5
 QUANTIZER_FS = 0.2
 LEVELS = 7
 CODE = 3
@@ -35,10 +34,10 @@ MISMATCH_SEED = 1
 
 NOISE_BAND = 10e6
 STEP_START = 0.4e-9
-THRESHOLD_WINDOW = 0.032
-THRESHOLD_STEPS = 7
-DECISION_DELAY = 0.9e-9
-RAIL_FRACTION = 0.8
+THRESHOLD_WINDOW = 0.064
+THRESHOLD_STEPS = 8
+DECISION_DELAY = 1.0e-9
+SEPARATION = 0.01
 
 KEYS = ["ota1_dc_gain", "ota1_ugf_hz", "ota2_dc_gain", "ota2_ugf_hz", "rc1_s", "rc2_s",
         "summer_gain", "summer_bw_hz", "alpha", "dac_gain", "ota1_offset_v", "thresholds_fs",
@@ -49,9 +48,9 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "
             "t": 1e12}
 
 
-# ==============================================================================
+# ------------------------------------------------------------------------------
 # Decks and runs
-# ==============================================================================
+# ------------------------------------------------------------------------------
 
 def render(template, tokens):
     """Template text with every @NAME@ replaced; a token left over is an error."""
@@ -93,22 +92,24 @@ class Simulator:
         self.cpu = {}
 
     def run(self, name, text):
+        """Log of one deck. ngspice writes its notes to stderr, which goes to a file
+        of its own, because the two streams interleave within lines."""
         deck = self.folder / ("%s.sp" % name)
         output = self.folder / ("%s.log" % name)
+        errors = self.folder / ("%s.err" % name)
         deck.write_text(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(output, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
-                                    stderr=subprocess.STDOUT)
+        with open(output, "w") as stdout, open(errors, "w") as stderr:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stdout, stderr=stderr)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         self.log("%s: %.1f s of CPU" % (deck.name, self.cpu[name]))
         log = output.read_text(errors="replace")
         if result.returncode != 0:
             raise MeasurementError("%s: ngspice exited with %d" % (deck.name, result.returncode))
-        failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-        if failures:
-            raise MeasurementError("%s: %s" % (deck.name, failures[0]))
+        for line in (log + "\n" + errors.read_text(errors="replace")).splitlines():
+            if FAILURE.search(line):
+                raise MeasurementError("%s: %s" % (deck.name, line.strip()))
         return log
 
 
@@ -149,9 +150,9 @@ def netlist_parameter(text, name):
     return spice_number(found[0])
 
 
-# ==============================================================================
+# ------------------------------------------------------------------------------
 # Measurements
-# ==============================================================================
+# ------------------------------------------------------------------------------
 
 def _rising(frequency):
     frequency = np.asarray(frequency, dtype=float)
@@ -242,15 +243,14 @@ def decisions(time, clk, outputs):
     """Decision of each comparator, true when its input lies above its threshold.
 
     Each output is the latch difference ob - oa, read DECISION_DELAY after the
-    first rising clk edge; it must lie within RAIL_FRACTION of a rail.
+    first rising clk edge. Its sign is the decision, because regeneration keeps
+    it, but it must have grown beyond SEPARATION.
     """
-    supply = np.max(clk)
-    edges = rising_crossings(time, clk, 0.5 * supply)
+    edges = rising_crossings(time, clk, 0.5 * np.max(clk))
     if len(edges) == 0:
         raise MeasurementError("the record holds no rising clk edge")
-    instant = edges[0] + DECISION_DELAY
-    values = np.array([sample(time, output, [instant])[0] for output in outputs])
-    undecided = np.nonzero(np.abs(values) < RAIL_FRACTION * supply)[0]
+    values = np.array([sample(time, output, [edges[0] + DECISION_DELAY])[0] for output in outputs])
+    undecided = np.nonzero(np.abs(values) < SEPARATION)[0]
     if len(undecided):
         raise MeasurementError("comparator %d has not decided %.3g s after the clk edge"
                                % (undecided[0] + 1, DECISION_DELAY))
@@ -317,9 +317,9 @@ def dac_figures(values):
     return full_scale / input_full_scale, units / np.mean(units)
 
 
-# ==============================================================================
+# ------------------------------------------------------------------------------
 # Benches
-# ==============================================================================
+# ------------------------------------------------------------------------------
 
 def _loops(simulator, tokens, netlist_text):
     log = simulator.run("loops", render(DECKS / "loops.sp", tokens))

@@ -152,7 +152,7 @@ def test_bisection_with_inverted_decisions_or_far_threshold_fails():
     with pytest.raises(MeasurementError):
         bisect_thresholds(lambda levels: levels < ideal + offsets, ideal)
     far = offsets.copy()
-    far[3] = 0.05
+    far[3] = 0.08
     with pytest.raises(MeasurementError):
         bisect_thresholds(lambda levels: levels > ideal + far, ideal)
     with pytest.raises(MeasurementError):
@@ -160,7 +160,7 @@ def test_bisection_with_inverted_decisions_or_far_threshold_fails():
 
 
 def latch_record(signs, level=1.2, edge=0.1e-9):
-    record = np.arange(0, 1.05e-9, 5e-12)
+    record = np.arange(0, 1.15e-9, 5e-12)
     clk = np.where(record >= edge, 1.2, 0.0)
     settled = np.clip((record - edge - 0.2e-9) / 0.2e-9, 0, 1)
     return record, clk, [sign * level * settled for sign in signs]
@@ -173,7 +173,7 @@ def test_decisions_from_latch_outputs():
 
 def test_undecided_latch_or_missing_clock_fails():
     with pytest.raises(MeasurementError):
-        decisions(*latch_record([1, -1, 1, 1, 1, 1, 1], level=0.3))
+        decisions(*latch_record([1, -1, 1, 1, 1, 1, 1], level=0.005))
     record, clk, outputs = latch_record([1] * 7)
     with pytest.raises(MeasurementError):
         decisions(record, np.zeros_like(clk), outputs)

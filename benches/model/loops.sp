@@ -47,12 +47,13 @@ xnet    vinp vinn vg1p vg1n x1p x1n v2p v2n x2p x2n 0 filter_network
 xota1   vg1p vg1n o1p o1n vcm vbn vbp vdd 0 ota1
 xota2   v2p  v2n  o2p o2n vcm vbn vbp vdd 0 ota2
 
-* Servo resistors across C1 and C2 close each integrator at DC, so that the
-* operating point converges, and the resonator is tied to vcm, so that each
-* return ratio belongs to one amplifier. They load x1 and x2 by a twentieth of
-* the summer's input resistors. The gain is read as the return ratio over the
-* feedback factor, which holds them. The step measurement takes their current
-* into account.
+* Servo resistors across C1 and C2 close each integrator at DC, without which
+* the operating point does not converge. Inductors that would open them in AC
+* spoil the AC solution below a few MHz, so the servos stay and load x1 and x2
+* with 100 kOhm beside the summer's 7.4 kOhm inputs. The gains are read as the
+* return ratio over the feedback factor, which holds the servos, and the step
+* fit takes their current into account. The resonator is tied to vcm, so that
+* each return ratio belongs to one amplifier.
 rsv1p   x1n vg1p {rservo} noisy=0
 rsv1n   x1p vg1n {rservo} noisy=0
 rsv2p   x2n v2p  {rservo} noisy=0
@@ -108,9 +109,9 @@ ct4 t4 0 10f
 ct5 t5 0 10f
 ct6 t6 0 10f
 
-* Pulls on the retiming stages hold code 3, d high on comparators 1 to 3. The
-* operating point needs them, because it leaves these bistable stages
-* metastable from any nodeset.
+* Pulls on the retiming stages hold code 3, d high on comparators 1 to 3.
+* Without them the operating point leaves these bistable stages metastable,
+* whatever the nodesets.
 rhd1 xquant.xcmp1.md 0 50k noisy=0
 rhb1 xquant.xcmp1.mb vdd 50k noisy=0
 rhd2 xquant.xcmp2.md 0 50k noisy=0

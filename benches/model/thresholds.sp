@@ -97,7 +97,7 @@ ct6 t6 0 10f
 + v(xcmp5.oa) v(xcmp5.ob) v(xcmp6.oa) v(xcmp6.ob) v(xcmp7.oa) v(xcmp7.ob)
 
 .control
-tran 10p 1.05n
+tran 10p 1.15n
 let decision1 = v(xcmp1.ob) - v(xcmp1.oa)
 let decision2 = v(xcmp2.ob) - v(xcmp2.oa)
 let decision3 = v(xcmp3.ob) - v(xcmp3.oa)
