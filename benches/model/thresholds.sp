@@ -28,7 +28,8 @@ xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap
 * Comparators on the quantizer's taps, each with its own input
 * ------------------------------------------------------------------------------
 * Comparator k sees the differential level level_k through the summer's output
-* impedance. Its reference pair is that of the quantizer, (2k - 8)/7 of vrefp - vrefn.
+* impedance. Its tap pair repeats that of the quantizer, (2k - 8)/7 of
+* vrefp - vrefn, so a change of the quantizer's wiring must be made here too.
 vinp1 inp1s 0 {vcm+level1/2}
 vinn1 inn1s 0 {vcm-level1/2}
 vinp2 inp2s 0 {vcm+level2/2}
@@ -65,6 +66,24 @@ xcmp4 inp4 inn4 tap7  tap7  ck ckd d3 db3 df3 dfb3 t3 vbn vdd 0 comparator
 xcmp5 inp5 inn5 tap9  tap5  ck ckd d4 db4 df4 dfb4 t4 vbn vdd 0 comparator
 xcmp6 inp6 inn6 tap11 tap3  ck ckd d5 db5 df5 dfb5 t5 vbn vdd 0 comparator
 xcmp7 inp7 inn7 tap13 tap1  ck ckd d6 db6 df6 dfb6 t6 vbn vdd 0 comparator
+
+* wire estimates of the quantizer
+cwck    ck    0 5f
+cwckd   ckd   0 5f
+cwvbn   vbn   0 3f
+cwtap1  tap1  0 2f
+cwtap2  tap2  0 2f
+cwtap3  tap3  0 2f
+cwtap4  tap4  0 2f
+cwtap5  tap5  0 2f
+cwtap6  tap6  0 2f
+cwtap7  tap7  0 2f
+cwtap8  tap8  0 2f
+cwtap9  tap9  0 2f
+cwtap10 tap10 0 2f
+cwtap11 tap11 0 2f
+cwtap12 tap12 0 2f
+cwtap13 tap13 0 2f
 
 * ------------------------------------------------------------------------------
 * Both DACs on the decisions, outputs held at vcm
