@@ -15,7 +15,7 @@ SCRATCH          ?= /tmp/stork-delta-values
 SETUP   := build/.requirements
 
 .PHONY: all setup build tables gds layout-plot test tone bench signoff dc-seeds loop crossings \
-        stability-follow encoder-vectors tarrival flow clean
+        stability-follow encoder-vectors tarrival flow plots clean
 
 all: build test
 
@@ -105,6 +105,23 @@ flow:
 # Arrival of t after clk over the corners, for the input delays of flow/encoder.sdc.
 tarrival:
 	signoff sim $(TARRIVAL) tarrival --corner $(TARRIVAL_CORNERS) -j 2
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, from the run folders of a whole sign-off run
+# ------------------------------------------------------------------------------
+SPEC    := $(RUNS)/spec
+CORNERS := tt slow_hot slow_cold fast_cold
+
+plots: layout-plot
+	$(PYTHON) -m measure.plot_spectrum $(SPEC)/swing/tt doc/spectrum_tone.png \
+	    "Extracted dac_main in the loop, tt, -6 dBFS at 2.5 MHz"
+	$(PYTHON) -m model.plot_sweep doc/model_sweep.png \
+	    $(foreach corner,$(CORNERS),$(corner)=$(SPEC)/model/$(corner)/parameters.json)
+	$(PYTHON) -m measure.plot_dac settle doc/dac_settling.png \
+	    "Extracted dac_main driven by the schematic quantizer" \
+	    $(foreach corner,$(CORNERS),$(corner)=$(SPEC)/settle/$(corner))
+	$(PYTHON) -m measure.plot_dac glitch doc/dac_glitch.png \
+	    "Extracted dac_main, full-scale and smaller code steps" slow_cold=$(SPEC)/glitch/slow_cold
 
 clean:
 	rm -rf build

@@ -221,3 +221,44 @@ coupling from vbc to outn fell to 0.02 fF, and the tone testbench reads 63.3 dB 
 array at tt (signoff sim of the tone testbench, extracted dac_main). Settling at slow_cold did not
 change (1.124 ns), and the glitch ratio reads 0.094, 0.065, 0.297 and 0.262 at tt, slow_hot,
 slow_cold and fast_cold.
+
+7 Model
+=======
+
+7.1 Integrator swing against the transistors
+--------------------------------------------
+
+The swing testbench compares the peak differential swing of x1 and x2 over the 256 judged cycles
+of the tone record with the model run closed loop on the same input and the nominal block
+parameters of the same corner. Its first run (signoff sim of the swing testbench at the four
+corners, extracted dac_main) missed the 10% row for x1 at slow_hot (14.8%) and slow_cold (13.3%)
+and for x2 at fast_cold (13.4%). The other five comparisons lay between 2.4 and 6.7%.
+
+The model's own peak is not a stable figure. On the slow_hot parameters the x1 peak moves from
+0.113 to 0.135 V with the jitter seed alone, and with noise and jitter both off (the transistor
+record has neither) it reads 0.099 V, 25% below the transistors. Over four seeds the median of
+the model's x1 peak lies 4 to 14% below the transistors at every corner, and x2 agrees within 5%.
+Two causes were tried and ruled out. The capacitance at the virtual ground of integrator 1, added
+to the model as a feedback factor of 0.6 to 0.8, did not move the median. The loop delay at small
+overdrive was measured with the alpha testbench at slow_hot, with only comparator 4 deciding at
+LSB/10, LSB/4 and LSB/2: 0.2255, 0.2251 and 0.2250 Ts, against 0.2262 Ts on the full-scale step,
+because the retiming pulse sets the switching instant. A larger loop delay would raise the model's
+x1 peak, but the measured delay gives no room for it. The rows stay open with the figures of the
+model as built.
+
+7.2 Summer gain against the drawn ratio
+---------------------------------------
+
+The first model bench divided the summer's closed-loop gain by the drawn ratio R_F/R_c1, while
+the model's coefficients already hold the design gain of 0.784 of that ratio. The model then took
+a summer gain of 0.74 at slow_hot, 0.94 of the real one, and read a peak SNDR of 57.1 dB. The
+figure is now divided by 0.784 of the ratio, and the same parameters read 58.1 dB.
+
+7.3 Tone SNDR at slow_cold
+--------------------------
+
+The swing testbench runs the tone record at every corner. At slow_cold the transistors read
+38.6 dB, against 63.3 dB at tt, 60.7 dB at slow_hot and 61.3 dB at fast_cold, while the model on
+the same record reads 52.5 dB. The spectrum is flat at about -15 dB a bin from DC to 16 MHz, so
+the error enters unshaped at the input, as the coupling of section 6.3 did at tt. The sndr row is
+held at tt alone, and the cause at slow_cold is not found yet.

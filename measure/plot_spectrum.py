@@ -28,11 +28,19 @@ def main(arguments):
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.semilogx(frequency[1:] / 1e6, 10 * np.log10(power[1:] / full_scale + 1e-20),
-                  marker=".", linewidth=0.8)
+                  marker=".", linewidth=0.8, label="transistors, SNDR %.1f dB" % sndr_db(codes))
+
+    # the model's closed loop on the same input, where the swing testbench left it
+    model_file = folder / "model_codes.txt"
+    if model_file.is_file():
+        model = np.loadtxt(model_file)
+        axes.semilogx(frequency[1:] / 1e6, 10 * np.log10(power_spectrum(model)[1:] / full_scale + 1e-20),
+                      marker=".", linewidth=0.8, label="model, SNDR %.1f dB" % sndr_db(model))
+        axes.legend(fontsize=8)
     axes.axvline(BAND_BINS * CLOCK_HZ / RECORD / 1e6, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Power (dBFS, Hann)")
-    axes.set_title("%s, SNDR %.1f dB in 10 MHz" % (title, sndr_db(codes)), fontsize=10)
+    axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)

@@ -111,6 +111,9 @@ def error_pct(model, transistor):
 def compare(folder, parameters, amplitude, frequency):
     x1, x2, edges, codes = transistor_swing(folder)
     model_x1, model_x2, model_codes = model_swing(parameters, amplitude, frequency, edges)
+    judged = slice(SETTLE, SETTLE + RECORD)
+    np.savetxt(Path(folder) / "codes.txt", codes[judged], fmt="%.6f")
+    np.savetxt(Path(folder) / "model_codes.txt", model_codes[judged], fmt="%.6f")
     return {
         "x1_peak_v": x1,
         "x2_peak_v": x2,
@@ -118,8 +121,8 @@ def compare(folder, parameters, amplitude, frequency):
         "model_x2_peak_v": model_x2,
         "x1_error_pct": error_pct(model_x1, x1),
         "x2_error_pct": error_pct(model_x2, x2),
-        "sndr_db": sndr_db(codes[SETTLE:SETTLE + RECORD]),
-        "model_sndr_db": sndr_db(model_codes[SETTLE:SETTLE + RECORD]),
+        "sndr_db": sndr_db(codes[judged]),
+        "model_sndr_db": sndr_db(model_codes[judged]),
     }
 
 
