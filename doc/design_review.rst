@@ -161,8 +161,7 @@ with what the design now does about each, under labels P1 to P4.
 
 The first cut was read as netlists and waveforms from a sign-off run, and the plan for the drawn
 array, the model and the output encoder was read against the specification. Findings D1 to D6
-concern the first cut and S1 to S6 the extended plan. Parts of the model and the encoder are not
-built yet, and their rows say so.
+concern the first cut and S1 to S6 the extended plan.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +199,13 @@ built yet, and their rows say so.
    * - D4
      - The transistor loop shows more in-band noise in bins 7 to 11 than its ideal loop.
      - major
-     - Not built yet. The model's tt comparison on the tone record will name the cause.
-     - model bench and its tone comparison (pending)
+     - The extracted array carried 2.0 fF from the cascode bias line vbc to outn alone, so the
+       bias bounce at every code change reached one virtual ground unshaped (42.9 dB against
+       55.0 dB on the schematic). A vss shield now runs between them, with a mirror under outp,
+       and the tone reads 63.3 dB on the extracted array, inside the 57.5 to 71.2 dB that the
+       model spans over input phase on the same record.
+     - failure note 6.3; swing testbench (transistor and model SNDR on the same record at every
+       corner); model.compare on its run folder
    * - D5
      - The two README commands did not set up a fresh machine.
      - minor
@@ -216,8 +220,10 @@ built yet, and their rows say so.
    * - S1
      - An open-loop replay of the transistor codes through the model's filter diverges.
      - serious
-     - Not built yet. The swing comparison runs the model closed loop on the same input.
-     - swing bench, rows model_swing1 and model_swing2 (pending)
+     - The swing testbench runs the model closed loop on the transistor record's own input with
+       the nominal block parameters of the same corner. Three of eight comparisons miss the 10%
+       row, and the model's own peak moves by about 9% with the jitter seed.
+     - swing testbench, rows model_swing1 and model_swing2 (open, failure note 7.1)
    * - S2
      - Long data lines to the far switch cells would use up the settling margin.
      - serious
@@ -229,20 +235,24 @@ built yet, and their rows say so.
      - CI would not fit a machine of two cores.
      - major
      - CI logs the CPU time of every run and projects it on two cores. Whole-modulator
-       transients run with trtol 10.
+       transients run with trtol 10, the dc record settles for 24 cycles, and the model steps
+       once a period (about 1 s of CPU for its sweep and IM3).
      - the CPU table that .ci/run prints, recorded in the README
    * - S4
      - Some model parameters could not come from the named testbenches.
      - major
-     - Not built yet. The model command will simulate units and thresholds at its own corner.
-     - model bench (pending)
+     - The model bench simulates the unit currents, the thresholds, the DAC full scale against
+       the simulated R_in and ota1's offset at its own corner and seed. alpha is the DAC current
+       centroid alone, and the summer's delay comes from its own pole.
+     - model bench (rows model_sndr, model_im3, model_sndr_stretch); tests/test_model_params.py
    * - S5
      - Jitter of 0.5 ps cannot be placed on the model's time grid.
      - minor
-     - Not built yet. Jitter will enter as a charge error at each DAC edge.
-     - model test against the analytic jitter noise (pending)
+     - Jitter enters as the charge error (y_n - y_(n-1)) dt_n / Ts at each DAC edge.
+     - tests/test_model.py, a large jitter against the analytic in-band noise
    * - S6
      - A valid bit counted from the reset pin flags the cleared registers.
      - minor
-     - Not built yet. A valid bit will travel beside the data through both stages.
-     - encoder bench and reset test (pending)
+     - A valid bit travels beside the data through both register stages.
+     - encoder testbench and reset test (rows logic_bench and logic_reset), fault
+       encoder_count_short
