@@ -221,6 +221,11 @@ coupling from vbc to outn fell to 0.02 fF, and the tone testbench reads 63.3 dB 
 array at tt (signoff sim of the tone testbench, extracted dac_main). Settling at slow_cold did not
 change (1.124 ns), and the glitch ratio reads 0.094, 0.065, 0.297 and 0.262 at tt, slow_hot,
 slow_cold and fast_cold.
+On the same tt record the model with the nominal tt block parameters reads 65.4 dB, and 54.9 to
+65.4 dB over eight input phases (model.compare on the swing testbench's tt folder), so no deficit
+is left beyond the model's own spread. Switched on one group at a time at the measured alpha, the
+thresholds (55.2 dB), the RC products (57.2 dB) and the summer (58.4 dB) cost the most on this
+record.
 
 7 Model
 =======
