@@ -192,7 +192,31 @@ nets of 10 to 34 fF, and after each switching dip the cascode source recovers wi
 constant of C_src/gm of the cascode. The extracted array reads 1.12 to 1.13 ns at slow_cold. A
 schematic with no wire load reads 1.01 ns, with 15 fF on each source net 1.11 ns. Lowering vbc by
 a replica at an eighth and a sixteenth of the source density gave 1.113 and 1.118 ns, so the
-cascode's headroom is not the limit, and neither change was kept. The row stays open.
+cascode's headroom is not the limit, and neither change was kept.
+
+Probing the extracted slow_cold record (a copy of the settle testbench deck with the inner nets
+saved) showed that no unit switches late. Every latch resolved at least 110 ps before ckd, and the
+seven retimed outputs moved within 1 ps of each other. The step comes in two parts because the
+rising data line leads the falling one by 36 ps and crosses it at 0.84 of the supply. While both
+switches conduct, the switch that turns on draws its channel charge from the tail, which rises by
+74 mV. The cascode, with 64 mV across it, passes part of that into the source net, which rises by
+2.7 mV, and the rest drains with a time constant of 250 ps (unit 3) to 340 ps (unit 0). A residue
+of 0.3 mV on a source net holds the unit current 1% low. The falling ckd edge at 0.87 ns lifts
+every d line by 1.9 mV through its driver and holds the source nets up for another 100 ps, so the
+current sat 1.2% low from 1.03 to 1.12 ns. The same deck read 1.109 ns with half of every
+extracted source-net capacitor and 0.983 ns with none.
+
+A fourth attempt halved the unit cascode to W 2 um, with the cascode replicas in dac_ref and the
+dac_fast cascodes halved alike and the cancellation devices at 0.56 of the switch width. On the
+extracted array the settle testbench read 0.644, 1.009, 0.969 and 0.395 ns and the glitch
+testbench 0.105, 0.159, 0.243 and 0.237 at tt, slow_hot, slow_cold and fast_cold, so the row was
+met. The tone testbench at tt then fell from 63.3 to 57.1 dB (56.6 against 59.6 dB at a 90 degree
+input phase), for a cause not found, and the model bench read 57.65 dB at slow_hot against the
+58 dB row of the model, because the new unit currents of its fixed mismatch draw cost 0.5 dB.
+The change was not kept, and the row stays open at 1.124 ns. Two more changes were tried on copies
+of the extracted deck: a cascode of W 4 um and L 1 um read 1.316 ns, and clocked NMOS of 2 um in
+the retiming stage read 1.013 ns, but d and db then crossed at 0.60 of the supply and the glitch
+ratio at slow_cold rose to 0.384.
 
 6.2 Cancellation width on the product's drivers
 -----------------------------------------------
