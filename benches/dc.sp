@@ -56,7 +56,7 @@ ct6 t6 0 10f
 .ic v(xdut.xquant.xcmp7.md)=1.0 v(xdut.xquant.xcmp7.mb)=0
 
 .save v(clk) v(xdut.ck) v(xdut.outp) v(xdut.outn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-.tran 10p 707.5n 0 100p
+.tran 10p 770n 0 100p
 
 .control
 run

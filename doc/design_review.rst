@@ -235,8 +235,8 @@ concern the first cut and S1 to S6 the extended plan.
      - CI would not fit a machine of two cores.
      - major
      - CI logs the CPU time of every run and projects it on two cores. Whole-modulator
-       transients run with trtol 10, the dc record settles for 24 cycles, and the model steps
-       once a period (about 1 s of CPU for its sweep and IM3).
+       transients run with trtol 10, and the model steps once a period (about 1 s of CPU
+       for its sweep and IM3).
      - the CPU table that .ci/run prints, recorded in the README
    * - S4
      - Some model parameters could not come from the named testbenches.

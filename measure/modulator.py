@@ -20,7 +20,6 @@ from measure.spectrum import RECORD, power_spectrum, sndr_db
 LEVELS = 7
 FS_Q = 0.2
 SETTLE = 44
-DC_SETTLE = 24
 DC_CYCLES = 200
 CODE_DELAY = 0.7
 LOOKAHEAD = 10e-12
@@ -72,9 +71,9 @@ def tone_figures(folder):
 
 def dc_figures(folder, level):
     codes, quantizer_input = decisions(*load(folder))
-    if len(codes) < DC_SETTLE + DC_CYCLES:
-        raise MeasurementError("the dc record has %d decisions, needs %d" % (len(codes), DC_SETTLE + DC_CYCLES))
-    window = slice(DC_SETTLE, DC_SETTLE + DC_CYCLES)
+    if len(codes) < SETTLE + DC_CYCLES:
+        raise MeasurementError("the dc record has %d decisions, needs %d" % (len(codes), SETTLE + DC_CYCLES))
+    window = slice(SETTLE, SETTLE + DC_CYCLES)
     return {
         "error_pct": 100.0 * abs(np.mean(codes[window]) - level),
         "peak_fs": float(np.max(np.abs(quantizer_input[window]))),

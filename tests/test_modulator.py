@@ -68,11 +68,11 @@ def test_swapped_summer_outputs_change_sign(tmp_path):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_dc_figures_take_the_largest_magnitude(tmp_path, order, monkeypatch):
-    cycles = modulator.DC_SETTLE + modulator.DC_CYCLES + 2
+    cycles = modulator.SETTLE + modulator.DC_CYCLES + 2
     ones = [5, 6] * (cycles // 2)
     summer = np.full(cycles, 0.1)
-    summer[modulator.DC_SETTLE + 10] = 0.7 * order
-    summer[modulator.DC_SETTLE + 20] = -0.4 * order
+    summer[modulator.SETTLE + 10] = 0.7 * order
+    summer[modulator.SETTLE + 20] = -0.4 * order
     summer[5] = 3.0  # inside the settling cycles, never counted
     figures = modulator.dc_figures(write_record(tmp_path, ones, summer), 0.5)
     # codes alternate 3/7 and 5/7, mean 4/7
@@ -81,7 +81,7 @@ def test_dc_figures_take_the_largest_magnitude(tmp_path, order, monkeypatch):
 
 
 def test_dc_error_sign_of_input(tmp_path):
-    cycles = modulator.DC_SETTLE + modulator.DC_CYCLES + 2
+    cycles = modulator.SETTLE + modulator.DC_CYCLES + 2
     figures = modulator.dc_figures(write_record(tmp_path, [1] * cycles, np.zeros(cycles)), -0.5)
     assert figures["error_pct"] == pytest.approx(100 * abs(-5 / 7 + 0.5), abs=1e-6)
 
