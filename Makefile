@@ -54,7 +54,7 @@ tone: $(SETUP) gds
 	@echo "tone: cycles on one core; about 12 minutes, then doc/spectrum_tone.png"
 	signoff sim $(CONFIG) tone --corner tt
 	$(PYTHON) -m measure.plot_spectrum $(RUNS).sim.tone/spec/tone/tt doc/spectrum_tone.png \
-	    "Schematic, tt, 1.2 V, 27 C"
+	    "Extracted dac_main in the loop, tt, -6 dBFS at 2.5 MHz"
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -61,6 +61,15 @@ Device evaluation took 86% of it, and the seven comparators held 581 of the 800 
 The time step was also capped at 20 ps. A cap of 100 ps with reltol 1e-3 brought the run to
 18 minutes. The comparator was then rebuilt with 47 transistors (section 3.1).
 
+2.4 Shorter settling of the dc record
+-------------------------------------
+
+To save CPU time the dc record was cut from 44 to 24 settling cycles, because the 200-cycle means
+of the previous sign-off run moved by at most two codes when their window started at cycle 24. In
+the next sign-off run the quantizer peak at fast_cold and +0.5 FS read 0.990 FS, set by cycle 24
+alone (0.865 FS from cycle 25 on), so the start-up transient was still in the window. The record
+settles for 44 cycles again.
+
 3 Quantizer
 ===========
 

@@ -1,0 +1,627 @@
+=====================================================================
+stork-delta: second-order continuous-time delta-sigma modulator
+=====================================================================
+
+1 Description
+=============
+
+stork-delta is a second-order continuous-time delta-sigma modulator for the baseband channel of
+an automotive FMCW radar receiver, on IHP SG13G2 with sg13_lv devices only. It converts 10 MHz of
+signal bandwidth at a 320 MHz clock (OSR 16) with a 3-bit flash quantizer, from a 1.2 V supply
+over -40 to 125 C. The loop filter is a feed-forward pair of active-RC integrators with a
+resonator, and a single-stage summing amplifier takes a fast-path DAC that compensates the excess
+loop delay. The main feedback DAC cancels the glitch of every switch pair with a cross-coupled
+pair driven by the opposite data phase, so that the feedback charge per clock does not depend on
+the code. Its unit array is drawn common-centroid and simulated extracted in the loop. An output
+encoder in synthesizable SystemVerilog turns the thermometer decisions into a 3-bit two's
+complement code.
+
+.. code-block:: text
+
+               +------------------------- R_b (unity feed-in) ------------------------+
+   vinp/vinn --+-- R_in --+-[ INT1 ota1, C1 ]- x1 -+- R_12 -[ INT2 ota2, C2 ]- x2 -+    |
+               |          |                        |                              |    v
+               |          +<---- R_g (resonator) ---------------------------------+ [ SUMMER ]
+               |          ^                        +------------ R_c1 --------------->| <- R_c2
+               |     main DAC x7                                  fast DAC x7 ------->|
+               |          ^                                                           v
+               |          |  d, db (retimed by ckd)             [ QUANTIZER ] 7 comparators
+               |          +----------------------------------------------+--> t0..t6 --> encoder --> code, valid
+
+Every figure in this datasheet names the run that made it and whether it comes from the Python
+model, the schematic netlists or the extracted layout of dac_main. Unless a row says otherwise,
+the figures come from one sign-off run of the modulator configuration (section 10).
+
+2 Pins
+======
+
+The analog macro has the following pins. The clock, the supply, the references and the bias
+current come from the application.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - vinp, vinn
+     - analog in
+     - differential input, 0.5 V peak differential at full scale, common mode vcm
+   * - clk
+     - digital in
+     - conversion clock, 320 MHz, rail to rail
+   * - vrefp, vrefn
+     - reference
+     - quantizer and DAC references, 0.75 V and 0.55 V
+   * - vcm
+     - reference
+     - common mode of every virtual ground and amplifier output, 0.65 V
+   * - ibias
+     - bias
+     - 20 uA into the pin from vdd
+   * - t0 .. t6
+     - digital out
+     - thermometer decisions of the seven comparators
+   * - vdd, vss
+     - supply
+     - 1.2 V supply and ground
+
+The output encoder has the following ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - conversion clock, the same as the macro's clk pin
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released synchronously inside
+   * - t[6:0]
+     - in
+     - thermometer decisions from t0 .. t6
+   * - code[2:0]
+     - out
+     - n - 4 in two's complement, n the number of ones in t; the analog value is (2 code + 1)/7
+       of full scale
+   * - valid
+     - out
+     - high while code holds a captured decision
+
+3 Operating conditions
+======================
+
+The modulator is specified over the following conditions. The sign-off corners combine them as
+tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 125 C, slow passives), slow_cold (ss, 1.08 V, -40 C, slow
+passives) and fast_cold (ff, 1.32 V, -40 C, fast passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 10
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Clock frequency
+     -
+     - 320
+     -
+     - MHz
+   * - Signal bandwidth
+     -
+     - 10
+     -
+     - MHz
+   * - vrefp - vrefn
+     -
+     - 0.2
+     -
+     - V
+   * - Bias current into ibias
+     -
+     - 20
+     -
+     - uA
+
+4 Electrical characteristics
+============================
+
+The following table gives the characteristics over the four sign-off corners. Each row names
+its testbench, and every whole-modulator figure is simulated with the transistors as schematic
+netlists with estimated wire loads and dac_main as its extracted netlist. A limit in brackets is
+the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 8 8 8 8 26
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Testbench, netlist
+   * - In-band SNDR, 10 MHz
+     - -6 dBFS at 2.5 MHz, 256 cycles after 44, tt
+     -
+     - 63.3
+     -
+     - dB
+     - tone (at least 40), extracted dac_main
+   * - In-band SNDR, same record
+     - slow_hot, slow_cold, fast_cold
+     - 38.6
+     -
+     - 61.3
+     - dB
+     - swing, extracted dac_main (38.6 at slow_cold, section 9)
+   * - Total power
+     - tt, 1.2 V, 27 C, during the tone record
+     -
+     - 7.42
+     -
+     - mW
+     - tone (at most 12), extracted dac_main
+   * - Mean code error
+     - DC input of +-0.5 FS, 200 cycles after 44
+     - 0.43
+     -
+     - 1.43
+     - %FS
+     - dc (at most 2), worst at slow_hot and +0.5 FS
+   * - Peak quantizer input
+     - same records, at the decision instants
+     - 0.69
+     -
+     - 0.86
+     - FS_q
+     - dc (at most 1), worst at fast_cold and +0.5 FS
+   * - Start-up time
+     - input at vcm, 100 ns supply ramp
+     - 354
+     -
+     - 392
+     - ns
+     - startup (at most 1000)
+   * - Static DC error sigma
+     - +0.5 FS and -0.5 FS, 30 seeds at tt
+     -
+     -
+     - 0.27
+     - %FS
+     - dcerror (project rows, at most 0.333), schematic
+   * - Glitch charge ratio
+     - worst code step, cancellation driven over tied off
+     - 0.065
+     -
+     - 0.297
+     -
+     - glitch (at most 1/3), extracted dac_main
+   * - DAC settling to 1%
+     - full-scale step, from the clk edge
+     - 0.43
+     - 0.67
+     - 1.124
+     - ns
+     - settle (at most 1.1), extracted dac_main, missed at slow_cold
+   * - DAC unit-current sigma
+     - 30 seeds at tt, untrimmed
+     -
+     - 0.118
+     -
+     - %
+     - dacmatch (at most 0.25), extracted dac_main
+   * - Compliance margin of the unit cell
+     - slow_cold, 1.08 V, -40 C
+     -
+     - 339
+     -
+     - mV
+     - compliance (at least 0), extracted dac_main
+   * - Phase margin, differential loops
+     - ota1, ota2, summer
+     - 51.8
+     -
+     - 94.6
+     - deg
+     - stability (at least 45), worst ota1 at slow_cold
+   * - Phase margin, common-mode loops
+     - ota1, ota2, summer
+     - 64.5
+     -
+     - 108.5
+     - deg
+     - stability (at least 45), worst ota1 at fast_cold
+   * - Phase margin, DAC reference loop
+     -
+     - 67.8
+     -
+     - 77.7
+     - deg
+     - stability (at least 45)
+   * - Reference error after a 1 ms supply ramp
+     - dac_ref and bias alone
+     -
+     -
+     - 0.16
+     - %
+     - startup_slow (project row, at most 2)
+   * - Input-referred noise, 10 MHz
+     - integrator 1 with R_in, DACs and references
+     - 151
+     -
+     - 176
+     - uV rms
+     - model, .noise estimate (budget 131)
+   * - Model peak SNDR, 10 MHz
+     - each corner's block parameters, 16384 samples
+     - 58.1
+     - 61.4
+     - 63.8
+     - dB
+     - model (at least 58 at slow_hot; stretch 62)
+   * - Model IM3
+     - two tones near 4 MHz at -7 dBFS each
+     - 66.5
+     - 72.4
+     - 73.4
+     - dBc
+     - model (stretch, at least 65)
+
+The output spectrum of the tone record at tt is shown in section 8 beside the model's closed loop on
+the same input. The noise of a clocked circuit cannot be simulated in ngspice's transient, whose
+devices are silent, so every noise figure here is an estimate from .noise at a static code.
+
+5 Model and its parameters
+==========================
+
+The Python model in model/ steps the continuous loop once a clock period by an exact
+discretization. It takes the finite DC gain and unity-gain frequency of each OTA, the RC products,
+the summer's gain and bandwidth, the loop delay alpha as the split of each DAC pulse, the DAC full
+scale against V_FS/R_in, ota1's offset, seven comparator thresholds, seven unit currents, 0.5 ps rms
+of clock jitter as a charge error at each DAC edge, and the input noise from .noise as seeded white
+noise (an estimate). Its parameters come from block simulations that the model testbench runs at
+the same corner. The thresholds, unit currents, DAC full scale and offset are one mismatch draw at
+a fixed seed, and the other simulations are nominal. The following table gives the parameters of
+the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - ota1 DC gain (V/V)
+     - 543
+     - 233
+     - 387
+     - 1658
+   * - ota1 unity-gain frequency (GHz)
+     - 1.51
+     - 1.08
+     - 1.19
+     - 1.96
+   * - ota2 DC gain (V/V)
+     - 528
+     - 239
+     - 404
+     - 1278
+   * - ota2 unity-gain frequency (GHz)
+     - 1.04
+     - 0.70
+     - 0.88
+     - 1.42
+   * - R_in C1 (ns)
+     - 2.657
+     - 3.282
+     - 3.205
+     - 2.136
+   * - R_12 C2 (ns)
+     - 4.713
+     - 5.823
+     - 5.657
+     - 3.785
+   * - Summer gain over its design ratio
+     - 0.991
+     - 0.942
+     - 1.029
+     - 1.020
+   * - Summer bandwidth (MHz)
+     - 603
+     - 540
+     - 599
+     - 662
+   * - Loop delay alpha (Ts)
+     - 0.139
+     - 0.226
+     - 0.238
+     - 0.088
+   * - DAC full scale over V_FS/R_in
+     - 0.993
+     - 0.990
+     - 0.995
+     - 0.994
+   * - ota1 input offset (uV)
+     - 131
+     - 219
+     - 116
+     - 87
+   * - Comparator 7 threshold (FS_q, ideal 0.857)
+     - 0.936
+     - 0.911
+     - 0.976
+     - 1.011
+   * - Comparator 1 threshold (FS_q, ideal -0.857)
+     - -0.921
+     - -0.906
+     - -0.936
+     - -0.983
+   * - Unit currents, largest deviation (%)
+     - 0.22
+     - 0.24
+     - 0.32
+     - 0.26
+   * - Noise density (nV/sqrt(Hz), estimate)
+     - 47.9
+     - 55.6
+     - 47.2
+     - 41.6
+   * - Peak SNDR (dB)
+     - 61.4
+     - 58.1
+     - 58.7
+     - 63.8
+   * - IM3 (dBc)
+     - 72.4
+     - 73.4
+     - 71.6
+     - 66.5
+
+On the transistor tone record at tt the model, run closed loop on the same input, reads 65.4 dB
+against the transistors' 63.3 dB, and 54.9 to 65.4 dB over eight input phases. The peak swing of
+each integrator over the 256 judged cycles is compared in the following table (swing testbench).
+The row allows 10%, and three of the eight comparisons miss it (section 9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - x1 transistors (V)
+     - x1 model (V)
+     - Error (%)
+     - x2 transistors (V)
+     - x2 model (V)
+     - Error (%)
+   * - tt
+     - 0.154
+     - 0.143
+     - 6.7
+     - 0.128
+     - 0.121
+     - 5.9
+   * - slow_hot
+     - 0.132
+     - 0.113
+     - 14.8
+     - 0.125
+     - 0.122
+     - 2.4
+   * - slow_cold
+     - 0.142
+     - 0.123
+     - 13.3
+     - 0.106
+     - 0.113
+     - 6.0
+   * - fast_cold
+     - 0.197
+     - 0.189
+     - 3.8
+     - 0.139
+     - 0.120
+     - 13.4
+
+6 Digital output timing
+=======================
+
+The encoder captures t on the rising clk edge that follows the decision and presents code one
+period later, so code and valid change two periods after the sampling edge. The ones of t are
+counted, so a single bubble costs one LSB. Reset clears both register stages, and valid rises
+with the first code that comes from a captured t.
+
+The thermometer outputs arrive at the t pins after the rising clk edge as given in the following
+table, each pin loaded by 3 fF of encoder input and 10 fF of wire (make tarrival, schematic
+quantizer, the four sign-off corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Earliest (ns)
+     - Latest (ns)
+     - Slowest 20-80% (ns)
+   * - tt
+     - 0.558
+     - 0.566
+     - 0.070
+   * - slow_hot
+     - 0.892
+     - 0.897
+     - 0.115
+   * - slow_cold
+     - 0.902
+     - 0.926
+     - 0.106
+   * - fast_cold
+     - 0.376
+     - 0.379
+     - 0.047
+
+The encoder is placed and routed by the kit's stock OpenROAD flow (flow/run_flow.sh) with the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5% derate, input delays of
+0.375 ns (min) and 0.926 ns (max) on t and an output delay of 0.5 ns on code and valid. The
+results of the sign-off run are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Setup slack, worst of slow and fast
+     - 1.134 ns (slow)
+     - at least 0
+   * - Hold slack, worst of slow and fast
+     - 0.124 ns (fast)
+     - at least 0
+   * - Routing, DRC and antenna violations
+     - 0
+     - 0
+   * - Cells after synthesis
+     - 42 (989 um^2)
+     -
+   * - Testbench failures against the model's vectors
+     - 0
+     - 0
+   * - Unknown output bits after reset, Icarus
+     - 0
+     - 0
+
+The testbench drives 1024 cycles of decisions from the loop model, with 24 missing and 26 stray
+bubbles, and compares code and valid from the first valid cycle on. A planted slip that leaves
+t[6] out of the count is caught by it.
+
+
+7 Drawn main DAC
+================
+
+The main DAC array is drawn by layout/dac_main.py (gdstk) and measures 358.32 x 56.80 um. The 28
+source parts (W 4 um, L 36 um, four a unit) sit on a grid of 4 rows by 7 columns inside a ring of
+26 dummy parts. Rows 0 and 3 hold the units in the order 0 to 6 and rows 1 and 2 in the order 6 to
+0, so that every unit has its centroid at the centre of the grid. A substrate tie runs under every
+row and a tie ring surrounds the array. The cascode, switch and cancellation cells of the seven
+units sit at a pitch of 5.5 um under the centre of the array. Their d and cp lines and their db and
+cn lines are drawn as mirror images, and outp and outn are two equal Metal2 buses, each with a vss
+shield on its far side, so that the cascode bias line vbc couples to neither.
+
+The extracted netlist (Magic, capacitance only) gives the following loads on the nets that set the
+DAC's timing and symmetry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Capacitance (fF)
+   * - outp, outn to vss
+     - 9.87, 9.89
+   * - outp to outn
+     - 3.26
+   * - vbc to outp, outn
+     - 0.012, 0.022
+   * - d, db lines (each)
+     - 0.54
+   * - cp, cn lines (each)
+     - 0.49
+   * - unit source nets src0 .. src6
+     - 34.0, 26.6, 18.8, 9.5, 18.5, 26.2, 33.9
+   * - vbn (gates of all 28 source parts)
+     - 645
+
+The drawn array is signed off on its own (signoff/dac_main.toml, kind analog): zero DRC errors in
+the kit's KLayout deck, an LVS match in Magic and netgen, and the glitch row on the extracted array
+at every corner. A planted slip, a cancellation gate strapped to its own switch's phase, is caught
+by LVS.
+
+.. image:: dac_main_layout.png
+   :alt: Centre of the drawn dac_main array with the unit cells
+
+
+8 Typical curves
+================
+
+The curves below come from the sign-off run and are drawn by `make plots` from its run folders.
+The output spectrum at tt shows the transistors with the extracted dac_main and the model on the
+same input.
+
+.. image:: spectrum_tone.png
+   :alt: Output spectrum of the tone record, transistors and model
+
+The model's SNDR against input level uses each corner's own block parameters.
+
+.. image:: model_sweep.png
+   :alt: Model SNDR against input level at the four corners
+
+The extracted DAC's current after the clk edge on a full-scale step is shown at every corner.
+
+.. image:: dac_settling.png
+   :alt: Settling of the extracted DAC at the four corners
+
+The glitch testbench drives two copies of the extracted array through the comparators' own
+drivers, one with its cancellation pairs driven and one with them tied off, shown at slow_cold.
+
+.. image:: dac_glitch.png
+   :alt: Output current of the extracted array with the cancellation driven and tied off
+
+9 Open items
+============
+
+Every row and part that is not met is listed in signoff/pending with its reason, and CI prints
+the list. The binding rows that are open are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Result
+     - Limit
+     - Status
+   * - dac_settling
+     - 1.124 ns at slow_cold
+     - at most 1.1 ns
+     - four attempts; a narrower cascode met it (0.969 ns) but cost 6 dB of tone SNDR and 0.5 dB
+       of model SNDR and was not kept
+   * - model_swing1
+     - 14.8% at slow_hot, 13.3% at slow_cold
+     - at most 10%
+     - the model's own peak moves by about 9% with the jitter seed; causes tried and ruled out
+   * - model_swing2
+     - 13.4% at fast_cold
+     - at most 10%
+     - as model_swing1
+
+The tone record reads 38.6 dB at slow_cold, against 60.7 dB or more at the other corners, with an
+unshaped in-band floor whose cause is not found. The sndr row of the specification is held at tt,
+where it reads 63.3 dB. The input noise is over its budget at 151 to 176 uV rms, and the DC error
+budget of systematic error plus three sigma gives 2.24 %FS against 2 %FS at slow_hot. The model's
+peak SNDR at slow_hot meets its row by 0.12 dB on one mismatch draw.
+
+10 Runs
+=======
+
+Every figure of sections 4 to 8 comes from one run of the project's CI in a fresh clone of
+commit 76c56c3 on 2026-12-21, which ran `signoff run` on signoff/stork_delta.toml (verdict SIGNOFF
+OPEN, 24 of 27 rows met, every failure on the pending list, three planted faults caught) and on
+signoff/dac_main.toml (SIGNOFF PASS). The arrival times of t come from `make tarrival` on the same
+circuits. The model figures are from the Python model on the block parameters of that run, the
+whole-modulator figures from the schematic netlists with estimated wire loads, and every figure of
+a testbench that holds dac_main from its extracted netlist.

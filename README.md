@@ -39,13 +39,16 @@ Every block is a hand-written SPICE subcircuit in circuits/. The clock, the supp
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 4fbf440, made on
-2026-12-21, which signs off both configurations (signoff/stork_delta.toml and
-signoff/dac_main.toml). Later commits change only documents and the project's own pending rows. Every
-whole-modulator row is simulated on the schematic netlists of the transistors with estimated wire
-loads, and every testbench that holds dac_main simulates its extracted netlist (capacitance only).
-The modulator's verdict was SIGNOFF OPEN, every failure being on the pending list, and dac_main's
-was SIGNOFF PASS (zero DRC errors in the kit's deck, LVS match, layout fault caught).
+The figures below come from one run of `.ci/run` in a fresh clone of commit 76c56c3, made on
+2026-12-21 with HOME unset, which ran `signoff run` on both configurations and exited 0. Later
+commits change only documents, the datasheet curves, the project's own pending rows and the title
+of one plot. Every whole-modulator row is simulated on the schematic netlists of the transistors
+with estimated wire loads, every testbench that holds dac_main simulates its extracted netlist
+(capacitance only), and the model rows come from the Python model on block parameters that the
+same run simulated. The modulator's verdict was SIGNOFF OPEN, with 24 of 27 rows met and every
+failure on the pending list, and the three planted faults were caught. dac_main's verdict was
+SIGNOFF PASS (zero DRC errors in the kit's deck, LVS match, layout fault caught). The datasheet,
+doc/datasheet.rst, gives the same figures per corner with their curves.
 
 ### 2.1 Rows of the specification
 
@@ -53,38 +56,51 @@ Each row lists the worst value over the corners that it names (tt, slow_hot, slo
 
 | Row | Figure | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
-| sndr | tone.sndr_db | >= 40 dB | 42.9 dB | tt | schematic |
-| power | tone.power_mw | <= 12 mW | 7.42 mW | tt | schematic |
-| dc_accuracy | dc.error_pct | <= 2 %FS | 1.29 %FS | slow_hot, +0.5 FS | schematic |
-| quantizer_range | dc.peak_fs | <= 1 FS | 0.858 FS | fast_cold, +0.5 FS | schematic |
-| startup | startup.settle_ns | <= 1000 ns | 452 ns | tt | schematic |
-| ota1_stability, ota1_cm_stability | phase margin | >= 45 deg | 51.8, 64.5 deg | slow_cold, fast_cold | schematic |
-| ota2_stability, ota2_cm_stability | phase margin | >= 45 deg | 52.4, 69.8 deg | slow_cold, fast_cold | schematic |
-| summer_stability, summer_cm_stability | phase margin | >= 45 deg | 88.4, 97.7 deg | slow_cold, fast_cold | schematic |
-| dac_ref_stability | phase margin | >= 45 deg | 67.8 deg | slow_cold | schematic |
-| dac_ref_slow_start (project row) | startup_slow.ref_error_pct | <= 2 % | 0.16 % | fast_cold | schematic |
+| sndr | tone.sndr_db | >= 40 dB | 63.3 dB | tt | transistors, extracted dac_main |
+| power | tone.power_mw | <= 12 mW | 7.42 mW | tt | transistors, extracted dac_main |
+| dc_accuracy | dc.error_pct | <= 2 %FS | 1.43 %FS | slow_hot, +0.5 FS | transistors, extracted dac_main |
+| quantizer_range | dc.peak_fs | <= 1 FS | 0.865 FS | fast_cold, +0.5 FS | transistors, extracted dac_main |
+| startup | startup.settle_ns | <= 1000 ns | 392 ns | fast_cold | transistors, extracted dac_main |
+| glitch | glitch.charge_ratio | <= 0.333 | 0.297 | slow_cold | extracted dac_main |
+| dac_settling | settle.settle_ns | <= 1.1 ns | 1.124 ns, missed | slow_cold | extracted dac_main |
+| dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.118 % | 30 seeds, tt | extracted dac_main |
+| dac_compliance | compliance.margin_mv | >= 0 mV | 339 mV | slow_cold | extracted dac_main |
+| ota1, ota2, summer stability | differential phase margin | >= 45 deg | 51.8, 52.4, 88.4 deg | slow_cold | transistors |
+| ota1, ota2, summer cm stability | common-mode phase margin | >= 45 deg | 64.5, 69.8, 97.7 deg | fast_cold | transistors |
+| dac_ref_stability | phase margin | >= 45 deg | 67.8 deg | slow_cold | transistors |
+| model_sndr | model.peak_sndr_db | >= 58 dB | 58.1 dB | slow_hot | model |
+| model_swing1 | swing.x1_error_pct | <= 10 % | 14.8 %, missed | slow_hot | model against transistors |
+| model_swing2 | swing.x2_error_pct | <= 10 % | 13.4 %, missed | fast_cold | model against transistors |
+| model_im3 (stretch) | model.im3_dbc | >= 65 dBc | 66.5 dBc | fast_cold | model |
+| model_sndr_stretch (stretch) | model.peak_sndr_db | >= 62 dB | 58.1 dB, missed | slow_hot | model |
+| logic_bench | encoder.failures | 0 | 0 | RTL, Icarus | logic |
+| logic_reset | encoder.unknown_outputs | 0 | 0 | RTL, Icarus | logic |
+| flow_setup, flow_hold | flow.*_slack_ns | >= 0 ns | 1.134, 0.124 ns | slow, fast | routed encoder |
+| flow_violations | flow.violations | 0 | 0 | | routed encoder |
+| dc_mismatch_pos, _neg (project rows) | dcerror.error_*_pct | sigma <= 0.333 %FS | 0.247, 0.273 %FS | 30 seeds, tt | transistors |
+| dac_ref_slow_start (project row) | startup_slow.ref_error_pct | <= 2 % | 0.16 % | fast_cold | transistors |
 
-The tone SNDR fell from 49.8 dB in the previous release to 42.9 dB, 2.9 dB above its limit. The
-circuits changed in the comparator drivers, dac_ref, ota1 (whose loop crossover is 22 to 29%
-lower) and the drawn array, and the bins that carry the excess have not been examined yet.
+The tone SNDR at tt rose from 42.9 dB in the previous release to 63.3 dB. The drawn array had
+coupled its cascode bias line vbc into outn alone, and a vss shield now separates them
+(doc/failures.rst section 6.3). On the same record the model reads 65.4 dB at tt, inside the 54.9
+to 65.4 dB that it spans over input phase. The same record reads 60.7 dB at slow_hot, 61.3 dB at
+fast_cold and only 38.6 dB at slow_cold, whose unshaped in-band floor is not explained yet.
 
 The four rows of the main DAC are given on the extracted array and, for comparison, on its
-schematic without wire loads (`signoff sim ... --schematic`, same tree). The glitch row is also
-judged on the array alone in signoff/dac_main.toml, with the same result.
+schematic without wire loads (`signoff sim ... --schematic`). The schematic figures are those of
+the previous release, whose dac_main schematic is unchanged.
 
 | Row | Figure | Limit | Extracted, worst at | Schematic, worst at |
 |---|---|---|---|---|
-| glitch | glitch.charge_ratio | <= 0.333 | 0.299 (slow_cold) | 0.319 (fast_cold) |
-| dac_settling | settle.settle_ns | <= 1.1 ns | 1.123 ns (slow_cold), missed | 1.031 ns (slow_hot) |
+| glitch | glitch.charge_ratio | <= 0.333 | 0.297 (slow_cold) | 0.319 (fast_cold) |
+| dac_settling | settle.settle_ns | <= 1.1 ns | 1.124 ns (slow_cold), missed | 1.031 ns (slow_hot) |
 | dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.118 % (30 seeds, tt) | 0.110 % (30 seeds, tt) |
 | dac_compliance | compliance.margin_mv | >= 0 mV | 339 mV (slow_cold) | 339 mV (slow_cold) |
 
-The settling row is missed at slow_cold by 23 ps. The drawn source nets (10 to 34 fF from the
-common-centroid routing) slow the recovery of each unit's cascode source after the switching dip,
-and three attempts are recorded in doc/failures.rst. The other corners read 0.67 ns (tt),
-1.04 ns (slow_hot) and 0.43 ns (fast_cold).
-
-The output spectrum of the tone row, from the previous release's schematic run, is shown below.
+The settling row is missed at slow_cold by 24 ps. Probing showed a residue of the switching charge
+on each unit's source net that holds the current 1% low until 1.12 ns. A unit cascode of half the
+width met the row at 0.969 ns but cost 6 dB of tone SNDR at tt and 0.5 dB of model SNDR at
+slow_hot, and was not kept (doc/failures.rst section 6.1).
 
 ![Output spectrum](doc/spectrum_tone.png)
 
@@ -94,63 +110,73 @@ The main DAC is 358 x 57 um. The 28 source parts (W 4 um, L 36 um) sit on a 4 x 
 ring of 26 dummies, rows 0 and 3 in the unit order 0 to 6 and rows 1 and 2 in the order 6 to 0,
 with a substrate tie under every row. The cascode, switch and cancellation cells sit at a pitch
 of 5.5 um under the centre of the array. Their d and cp lines and their db and cn lines are
-mirror images of 0.5 fF each, and outp and outn are two Metal2 buses of 38.5 um (9.6 and 10.8 fF
-extracted). The extracted wiring totals 803 fF, 645 fF of it on vbn.
+mirror images of 0.5 fF each. outp and outn are two equal Metal2 buses, each with a vss shield on
+its far side, and carry 9.87 and 9.89 fF to vss and 0.01 and 0.02 fF to vbc (extracted).
 
 ![dac_main layout](doc/dac_main_layout.png)
 
 ### 2.3 DC error budget
 
 The DC accuracy row (2 %FS) is budgeted as 1 %FS of systematic error over the corners and 1 %FS
-for three sigma of mismatch at tt. The systematic part is the worst error of the dc bench,
-1.29 %FS at slow_hot (the static testbench dcerror reads 0.20 %FS there, the rest comes from the
-loop). The mismatch part comes from the dcerror testbench (integrator 1's own network, ota1 with
-a resistive feedback, dac_ref and dac_main at static codes), 30 seeds at tt.
+for three sigma of mismatch at tt. The systematic part is the worst error of the dc testbench,
+1.43 %FS at slow_hot and +0.5 FS. The mismatch part comes from the dcerror testbench (integrator
+1's own network, ota1 with a resistive feedback, dac_ref and dac_main at static codes), 30 seeds
+at tt.
 
 | Part | Sigma | Source |
 |---|---|---|
-| ota1 input offset | 0.99 mV, 0.20 %FS | dcerror, 30 seeds |
-| DAC full scale against V_FS/R_in | 0.31 %, 0.16 %FS at 0.5 FS | dcerror, 30 seeds |
-| Static error at +0.5 FS, all parts | 0.25 %FS (project row dc_mismatch_pos, at most 0.333) | dcerror, 30 seeds |
-| Static error at -0.5 FS, all parts | 0.27 %FS (project row dc_mismatch_neg, at most 0.333) | dcerror, 30 seeds |
+| Static error at +0.5 FS, all parts | 0.247 %FS (project row dc_mismatch_pos, at most 0.333) | dcerror, 30 seeds |
+| Static error at -0.5 FS, all parts | 0.273 %FS (project row dc_mismatch_neg, at most 0.333) | dcerror, 30 seeds |
 
-The sum is 1.29 + 3 x 0.27 = 2.10 %FS against 2 %FS, so the budget does not hold at the worst
-corner, whose systematic part exceeds its 1 %FS share. At tt the dc bench reads 0.71 %FS, which
-leaves 1.52 %FS. The whole dc bench was run at three seeds outside CI (`make dc-seeds`, 6 runs) on
-the design before the last revision of ota1 and dac_ref: the errors were 2.00, 0.29 and
-1.14 %FS at -0.5 FS and 0, 0 and 0.71 %FS at +0.5 FS, with quantizer peaks of 0.67 to 0.79 FS
-(schematic). It has not been run again on the present design.
+The sum is 1.43 + 3 x 0.27 = 2.24 %FS against 2 %FS, so the budget does not hold at the worst
+corner, whose systematic part exceeds its 1 %FS share. At tt the dc testbench reads 0.71 %FS, which
+leaves 1.47 %FS. The whole dc testbench was run at three seeds outside CI (`make dc-seeds`) on an
+earlier design, with errors of up to 2.00 %FS, and has not been run again on the present one.
 
-### 2.4 Other figures
+### 2.4 Model
 
-The table gives figures that no row judges but that the design rests on.
+The model bench simulates at each corner the AC of both OTAs in their integrators, the integrator
+steps, the summer's AC, the DAC current centroid after clk, dac_ref with dac_main at DC, ota1's
+offset, a threshold search of the seven comparators, the seven unit currents and the input noise
+(.noise, an estimate), and runs the model on them. It reads a peak SNDR of 61.4, 58.1, 58.7 and
+63.8 dB and an IM3 of 72.4, 73.4, 71.6 and 66.5 dBc at tt, slow_hot, slow_cold and fast_cold.
+The slow_hot figure meets its 58 dB row by 0.12 dB on one mismatch draw. The estimated input
+noise of 151 to 176 uV rms exceeds the 131 uV of the noise budget, mostly from the common-mode
+returns of dac_ref, and a quieter return was tried and not kept (doc/failures.rst section 7.4).
 
-| Figure | Value | Source and run |
-|---|---|---|
-| Loop coefficients at alpha 0.22 Ts | a1 1.347, a2 0.865, g 0.0128, k0 0.275, b0 1 | model/loop.py |
-| DAC current centroid after clk | 0.28, 0.44, 0.71, 0.75 ns (fast_cold, tt, slow_hot, slow_cold) | settle bench, extracted array, same sign-off run |
-| Static DC error without mismatch at +0.5 FS | -0.04, 0.20, -0.03, -0.13 %FS (tt, slow_hot, slow_cold, fast_cold) | dcerror bench, schematic |
-| Crossed corners | see doc/crossings.rst | benches/dev/crossings.toml, schematic |
+The swing testbench compares the integrators' peak swing of the transistor tone record with the
+model run closed loop on the same input. x1 agrees within 6.7% at tt and 3.8% at fast_cold and
+misses by 14.8% at slow_hot and 13.3% at slow_cold, and x2 agrees within 6.0% but for 13.4% at
+fast_cold. The model's own x1 peak moves by about 9% with its jitter seed alone, and the causes
+tried so far are recorded in doc/failures.rst section 7.1.
 
-### 2.5 Open rows and parts
+### 2.5 Output encoder
 
-signoff/pending lists every row and part that is not met or not built, each with its reason: the
-settling row at slow_cold, the model, swing, encoder and flow rows and parts, the misses of the
-crossing runs and the CI time with the benches still to come.
+rtl/encoder.sv captures t on the rising clk edge and presents n - 4 in two's complement one period
+later, with a valid bit beside the data. Its Icarus testbench compares 1024 cycles of decisions
+from the loop model, bubbles included, and its reset test counts unknown outputs. The kit's stock
+OpenROAD flow places and routes it at the slow and fast corners with a 5% derate, input delays of
+0.375 and 0.926 ns from the measured arrival of t at the quantizer's pins (make tarrival) and an
+output delay of 0.5 ns.
 
-### 2.6 Run time
+### 2.6 Open rows and parts
 
-.ci/run took 1374 s of wall time on 8 cores. Its runs used 8362 s of CPU in all: 7930 s for the
-modulator's sign-off, 380 s for the drawn array's, 37 s for the build and 15 s for the tests.
-Spread over two cores that projects to 70 minutes. Whole-modulator transients run with trtol 10,
-which took 9 to 11% off one tone and one dc run at tt. The dc error stayed at 0.571 %FS, the
-quantizer peak moved from 0.785 to 0.701 FS and the tone SNDR from 50.9 to 58.0 dB, which lies
-inside the 52 to 67 dB that an ideal loop reads over input phase on a 256-cycle record. The
-glitch and settle benches keep the default trtol, because there it moved the glitch ratio by up
-to 0.055. One tone run took 704 s of CPU and one dc run 573 s, each measured with about
-twice as many runs as cores, so these are upper figures for a run alone on one core. With the
-swing (four transients of 300 cycles), model and flow benches still to come the estimate is
-about 108 minutes on two cores, above the 100-minute aim, and is listed as open.
+signoff/pending lists every row and part that is not met, each with its reason and attempts: the
+settling row at slow_cold, the two swing rows, the crossings that missed, the DC error budget, the
+tone record at slow_cold and the noise budget.
+
+### 2.7 Run time
+
+.ci/run took 1889 s of wall time on 8 cores. Its runs used 11232 s of CPU in all: 10832 s for the
+modulator's sign-off (including the reruns of three planted faults), 321 s for the drawn array's,
+33 s for the build and 46 s for the tests. Spread over two cores that projects to 94 minutes,
+within the 100-minute aim. A whole-modulator transient of 300 cycles took 586 to 675 s of CPU in
+the swing testbench of that run, with about as many runs as cores, so these are upper figures for
+a run alone on one core; a run alone on one core was not timed. The model bench took 79 to 109 s
+of CPU a corner for its block simulations and about 1 s for the model. Whole-modulator transients
+run with trtol 10. A step cap of 200 ps in place of 100 ps took as long in wall time on a tone and
+two dc runs and was not kept, and a dc record settled for 24 cycles in place of 44 left the
+start-up in the quantizer peak (doc/failures.rst section 2.4).
 
 ## 3. Setting up and running
 
@@ -161,15 +187,20 @@ is on the pending list in signoff/pending.
 
 ```
 make tone     # installs requirements.txt, builds the array, runs the tone bench at tt (about 12 minutes)
-make test     # installs requirements.txt, runs the measurement and model tests
+make test     # installs requirements.txt, runs the measurement, model and logic tests
 ```
 
 `make build` writes the device tables and build/gds/dac_main.gds, `make signoff` runs both
 configurations, and `.ci/run` does what CI does and prints the CPU time of every run with its
 two-core projection. `make bench BENCH=dc CORNER=slow_cold` runs one bench at one corner,
-`make crossings` the crossed corners, `make dc-seeds` the dc bench at three mismatch seeds,
-`make stability-follow` shows in a scratch copy that the stability bench follows the circuit
-files, `make layout-plot` redraws doc/dac_main_layout.png, and `make loop` sweeps the ideal loop.
+`make model-params` the model's block simulations at every corner, `make flow` the encoder's
+OpenROAD flow, `make tarrival` the arrival of t at the four corners, `make encoder-vectors` writes
+the encoder's test vectors from the loop model, `make crossings` runs the crossed corners,
+`make dc-seeds` the dc bench at three mismatch seeds, `make stability-follow` shows in a scratch
+copy that the stability bench follows the circuit files, `make layout-plot` redraws
+doc/dac_main_layout.png, `make plots RUNS=build/signoff/stork_delta` draws the datasheet curves from
+a sign-off run, and `make loop` sweeps the ideal loop. `python3 -m model.compare FOLDER` compares
+the model with a transistor tone record that the swing testbench left.
 
 ## 4. Layout of the project
 
@@ -177,10 +208,12 @@ files, `make layout-plot` redraws doc/dac_main_layout.png, and `make loop` sweep
 |---|---|
 | circuits/ | one subcircuit a file |
 | layout/ | the gdstk script of dac_main and the generator of its picture |
-| benches/ | ngspice testbenches judged by signoff; benches/dev/ holds the block testbenches used while designing and the configurations of the crossed corners and the seed runs |
-| measure/ | the Python measurements that the testbenches call after ngspice |
-| model/ | ideal loop, coefficients and state scaling |
+| rtl/ | the output encoder and its Icarus testbench |
+| flow/ | the encoder's OpenROAD flow script, its configuration and constraints |
+| benches/ | ngspice testbenches judged by signoff; benches/model/ holds the decks of the model's block simulations, benches/dev/ the block testbenches used while designing and the configurations of the crossed corners, the seed runs and the arrival of t |
+| measure/ | the Python measurements that the testbenches and commands call |
+| model/ | the loop model, its parameters, its command and testbench, the comparison with a transistor record, the encoder's vector generator and the ideal loop |
 | sizing/ | gm/ID and inverter delay tables and their generators |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| tests/ | pytest tests; tests/faults/ holds the planted faults |
-| doc/ | design review table, design failures, crossed corners, layout picture |
+| tests/ | pytest tests; tests/cases/ holds the encoder vectors, tests/faults/ the planted faults |
+| doc/ | datasheet, design review table, design failures, crossed corners, curves and layout picture |
