@@ -202,8 +202,8 @@ concern the first cut and S1 to S6 the extended plan.
      - The extracted array carried 2.0 fF from the cascode bias line vbc to outn alone, so the
        bias bounce at every code change reached one virtual ground unshaped (42.9 dB against
        55.0 dB on the schematic). A vss shield now runs between them, with a mirror under outp,
-       and the tone reads 63.3 dB on the extracted array, inside the 57.5 to 71.2 dB that the
-       model spans over input phase on the same record.
+       and the tone reads 63.3 dB on the extracted array. The model with the tt block
+       parameters reads 65.4 dB on the same record and 54.9 to 65.4 dB over input phase.
      - failure note 6.3; swing testbench (transistor and model SNDR on the same record at every
        corner); model.compare on its run folder
    * - D5
