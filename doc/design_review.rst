@@ -2,9 +2,9 @@
 .. design_review.rst  plan review findings and their cover
 .. ------------------------------------------------------------------------------
 
-=====================
+=======================
 stork-delta plan review
-=====================
+=======================
 
 1 Findings
 ==========

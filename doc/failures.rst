@@ -2,9 +2,9 @@
 .. failures.rst  design failures and their fixes
 .. ------------------------------------------------------------------------------
 
-=========================
+===========================
 stork-delta design failures
-=========================
+===========================
 
 Each entry records a failure met while designing, its cause and its fix.
 
