@@ -1,3 +1,7 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst  product datasheet of stork-delta
+.. ------------------------------------------------------------------------------
+
 =====================================================================
 stork-delta: second-order continuous-time delta-sigma modulator
 =====================================================================
