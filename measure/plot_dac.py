@@ -11,12 +11,10 @@ with its cancellation driven and that of the same array tied off, at one corner.
 import sys
 from pathlib import Path
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy as np
 
 from measure import glitch, settle
+from measure.plots import finish, new_figure
 from measure.records import read_wrdata, rising_crossings
 
 
@@ -51,15 +49,9 @@ def main(arguments):
         sys.exit(__doc__.strip().splitlines()[0])
     kind, target, title = arguments[0], Path(arguments[1]), arguments[2]
     runs = [item.split("=", 1) for item in arguments[3:]]
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axes = new_figure()
     (settle_curves if kind == "settle" else glitch_curves)(axes, runs)
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    target.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    print("wrote %s" % target)
+    finish(figure, axes, title, target)
 
 
 if __name__ == "__main__":

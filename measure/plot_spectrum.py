@@ -6,11 +6,9 @@
 import sys
 from pathlib import Path
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy as np
 
+from measure.plots import finish, new_figure
 from measure.spectrum import BAND_BINS, RECORD, hann, power_spectrum, sndr_db
 
 CLOCK_HZ = 320e6
@@ -26,7 +24,7 @@ def main(arguments):
     full_scale = (np.sum(hann(RECORD)) / 2) ** 2
     frequency = np.arange(len(power)) * CLOCK_HZ / RECORD
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axes = new_figure()
     axes.semilogx(frequency[1:] / 1e6, 10 * np.log10(power[1:] / full_scale + 1e-20),
                   marker=".", linewidth=0.8, label="transistors, SNDR %.1f dB" % sndr_db(codes))
 
@@ -36,16 +34,10 @@ def main(arguments):
         model = np.loadtxt(model_file)
         axes.semilogx(frequency[1:] / 1e6, 10 * np.log10(power_spectrum(model)[1:] / full_scale + 1e-20),
                       marker=".", linewidth=0.8, label="model, SNDR %.1f dB" % sndr_db(model))
-        axes.legend(fontsize=8)
     axes.axvline(BAND_BINS * CLOCK_HZ / RECORD / 1e6, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Power (dBFS, Hann)")
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    target.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    print("wrote %s" % target)
+    finish(figure, axes, title, target)
 
 
 if __name__ == "__main__":

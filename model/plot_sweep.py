@@ -6,10 +6,7 @@
 import sys
 from pathlib import Path
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-
+from measure.plots import finish, new_figure
 from model import modulator
 from model.parameters import read
 
@@ -18,7 +15,7 @@ def main(arguments):
     if len(arguments) < 2:
         sys.exit(__doc__)
     target = Path(arguments[0])
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axes = new_figure()
     for item in arguments[1:]:
         corner, path = item.split("=", 1)
         figures = modulator.sndr_sweep(read(path))
@@ -28,13 +25,7 @@ def main(arguments):
     axes.axhline(58, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Input level (dBFS)")
     axes.set_ylabel("SNDR in 10 MHz (dB)")
-    axes.set_title("Model with each corner's block parameters, tone near 2.5 MHz", fontsize=10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    target.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    print("wrote %s" % target)
+    finish(figure, axes, "Model with each corner's block parameters, tone near 2.5 MHz", target)
 
 
 if __name__ == "__main__":
