@@ -172,7 +172,9 @@ modulator's sign-off (including the reruns of three planted faults), 321 s for t
 33 s for the build and 46 s for the tests. Spread over two cores that projects to 94 minutes,
 within the 100-minute aim. A whole-modulator transient of 300 cycles took 586 to 675 s of CPU in
 the swing testbench of that run, with about as many runs as cores, so these are upper figures for
-a run alone on one core; a run alone on one core was not timed. The model bench took 79 to 109 s
+a run alone on one core. The tone testbench alone on an idle machine took 571 s of CPU (569 s user)
+and 9.5 minutes of wall time, with the same 63.31 dB (`signoff sim` of the tone testbench on
+commit 76c56c3). The model bench took 79 to 109 s
 of CPU a corner for its block simulations and about 1 s for the model. Whole-modulator transients
 run with trtol 10. A step cap of 200 ps in place of 100 ps took as long in wall time on a tone and
 two dc runs and was not kept, and a dc record settled for 24 cycles in place of 44 left the
