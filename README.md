@@ -170,7 +170,10 @@ tone record at slow_cold and the noise budget.
 .ci/run took 1889 s of wall time on 8 cores. Its runs used 11232 s of CPU in all: 10832 s for the
 modulator's sign-off (including the reruns of three planted faults), 321 s for the drawn array's,
 33 s for the build and 46 s for the tests. Spread over two cores that projects to 94 minutes,
-within the 100-minute aim. A whole-modulator transient of 300 cycles took 586 to 675 s of CPU in
+within the 100-minute aim. A second run of `.ci/run` in a fresh clone of commit 0758522, whose
+changes after 76c56c3 are documents and plotting scripts only, gave the same verdicts and row
+figures in 1859 s of wall time and 11872 s of CPU, which projects to 99 minutes. The margin to the
+aim is therefore small, and the CPU of the same runs varies by about 6% from one run to the next. A whole-modulator transient of 300 cycles took 586 to 675 s of CPU in
 the swing testbench of that run, with about as many runs as cores, so these are upper figures for
 a run alone on one core. The tone testbench alone on an idle machine took 571 s of CPU (569 s user)
 and 9.5 minutes of wall time, with the same 63.31 dB (`signoff sim` of the tone testbench on
