@@ -22,7 +22,7 @@ import numpy as np
 from measure.records import (MeasurementError, read_complex_wrdata, read_wrdata, rising_crossings,
                              run_folder, sample)
 from measure.settle import settling
-from model.parameters import SUMMER_DRAWN_GAIN
+from model.parameters import SUFFIXES, SUMMER_DRAWN_GAIN
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -45,8 +45,6 @@ KEYS = ["ota1_dc_gain", "ota1_ugf_hz", "ota2_dc_gain", "ota2_ugf_hz", "rc1_s", "
         "unit_currents", "noise_v_rthz"]
 
 FAILURE = re.compile(r"(?i)\berror\b|aborted|timestep too small|singular matrix|transient op")
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
-            "t": 1e12}
 
 
 # ------------------------------------------------------------------------------

@@ -37,11 +37,12 @@ R_IN = 10e3
 # ------------------------------------------------------------------------------
 
 def deck_parameter(text, name):
-    match = re.search(r"\b%s\s*=\s*([0-9.eE+-]+)(meg|[munpfk]?)\b" % name, text)
+    from measure.model_params import spice_number
+
+    match = re.search(r"\b%s\s*=\s*(\S+)" % name, text)
     if not match:
         raise MeasurementError("the tone testbench sets no %s" % name)
-    scale = {"meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    return float(match.group(1)) * scale[match.group(2)]
+    return spice_number(match.group(1))
 
 
 def tone_input(text):
@@ -80,22 +81,28 @@ def transistor_swing(folder):
 # Model on the same input
 # ------------------------------------------------------------------------------
 
+def tone_waveform(amplitude, frequency, first, shift=0.0):
+    """The testbench's tone at R_in, in model time whose zero is the clk edge at first.
+
+    The input reaches R_in through the source resistance of the testbench.
+    """
+    gain = R_IN / (R_IN + SOURCE_R)
+
+    def waveform(t):
+        return gain * amplitude * np.sin(2.0 * np.pi * frequency * (np.asarray(t) + first) + shift)
+
+    return waveform
+
+
 def model_swing(parameters, amplitude, frequency, edges):
     """Model peaks of x1 and x2 over the same cycles, and its codes.
 
-    Model time zero is the first clk edge of the transistor record. The input
-    reaches R_in through the source resistance of the testbench.
+    Model time zero is the first clk edge of the transistor record.
     """
     from model import modulator
 
     first = edges[0]
-    cycles = SETTLE + RECORD + 1
-    gain = R_IN / (R_IN + SOURCE_R)
-
-    def waveform(t):
-        return gain * amplitude * np.sin(2.0 * np.pi * frequency * (np.asarray(t) + first))
-
-    record = modulator.run(parameters, waveform, cycles)
+    record = modulator.run(parameters, tone_waveform(amplitude, frequency, first), SETTLE + RECORD + 1)
     start, end = edges[SETTLE] - first, edges[SETTLE + RECORD] - first
     x1 = peak_in(record.time_s, record.x1_v, start, end)
     x2 = peak_in(record.time_s, record.x2_v, start, end)

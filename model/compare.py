@@ -18,7 +18,7 @@ import numpy as np
 from measure.modulator import SETTLE, decisions, load
 from measure.records import MeasurementError, rising_crossings
 from measure.spectrum import BAND_BINS, RECORD, power_spectrum, sndr_db
-from measure.swing import R_IN, SOURCE_R, DECK, tone_input
+from measure.swing import DECK, tone_input, tone_waveform
 from model import modulator
 from model.parameters import check, ideal
 
@@ -36,13 +36,8 @@ GROUPS = {
 
 
 def model_codes(parameters, amplitude, frequency, first, shift=0.0):
-    gain = R_IN / (R_IN + SOURCE_R)
-
-    def waveform(t):
-        return gain * amplitude * np.sin(2.0 * np.pi * frequency * (np.asarray(t) + first) + shift)
-
-    record = modulator.run(parameters, waveform, SETTLE + RECORD + 1)
-    return record.codes[SETTLE:SETTLE + RECORD]
+    waveform = tone_waveform(amplitude, frequency, first, shift)
+    return modulator.run(parameters, waveform, SETTLE + RECORD + 1).codes[SETTLE:SETTLE + RECORD]
 
 
 def only(parameters, names):
