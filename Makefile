@@ -68,12 +68,12 @@ dc-seeds: gds
 	signoff sim benches/dev/dcseeds.toml dc --corner tt -j 3
 
 # Every testbench runs even when an earlier one fails, and the target fails after.
-crossings:
+crossings: gds
 	status=0; \
-	signoff sim $(CROSSINGS) dc --corner $(CROSSING_CORNERS) --at dc_fs=-0.5,0.5 -j 4 || status=1; \
+	signoff sim $(CROSSINGS) dc --corner $(CROSSING_CORNERS) --at dc_fs=-0.5,0.5 -j 3 || status=1; \
 	signoff sim $(CROSSINGS) stability compliance startup_slow dacmatch \
-	    --corner $(CROSSING_CORNERS) -j 4 || status=1; \
-	signoff sim $(CROSSINGS) settle glitch --corner $(CROSSING_CORNERS) -j 4 || status=1; \
+	    --corner $(CROSSING_CORNERS) -j 3 || status=1; \
+	signoff sim $(CROSSINGS) settle glitch --corner $(CROSSING_CORNERS) -j 3 || status=1; \
 	exit $$status
 
 # A scratch copy with C1 and R_F changed must move a stability figure.

@@ -10,8 +10,7 @@
 * rppd lengths come from 258.4 ohm per square and 35 ohm per contact head
 * at 1 um width, tt table. MIM sides assume 1.5 fF/um^2 plus 2 fF of edge.
 * ccomp holds 50 deg at slow_cold with the larger input pair on the virtual
-* ground. cbyp and ccm grow with the load gates, which L 0.5u triples. The
-* load W/L keeps the CMFB injectors in range at ff, 125 C and 1.08 V.
+* ground. cbyp and ccm grow with the load gates, which L 0.5u triples.
 .param ccomp  = 140f
 .param rzero  = 1.2k
 .param rload  = 80k
@@ -48,8 +47,16 @@ xm4b  n1b  n1a  vdd  vdd  sg13_lv_pmos w=6.1u  l=0.5u  ng=1  as=1.769p ad=1.769p
 * ------------------------------------------------------------------------------
 xm5a  outp n1a  vdd  vdd  sg13_lv_pmos w=110u l=0.13u ng=22 as=31.9p  ad=31.9p  ps=220.58u pd=220.58u ; gm/ID 12.5 at L 0.13u, fT 32 GHz, tt table
 xm5b  outn n1b  vdd  vdd  sg13_lv_pmos w=110u l=0.13u ng=22 as=31.9p  ad=31.9p  ps=220.58u pd=220.58u ; gm/ID 12.5 at L 0.13u, fT 32 GHz, tt table
-xm6a  outp vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=80    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 80 units, 800 uA
-xm6b  outn vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=80    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 80 units, 800 uA
+xm6a  outp vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=48    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 48 units, 480 uA
+xm6b  outn vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=48    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 48 units, 480 uA
+
+* Part of the sink follows xm5 through a one-finger replica on the load
+* gates. With every unit fixed, xm5 rose from 0.3 of the sink at slow_cold
+* to 1.1 at ff and 125 C, where the injectors cut off.
+xm5r  tr   cm1  vdd  vdd  sg13_lv_pmos w=5u   l=0.13u ng=1  as=1.45p  ad=1.45p  ps=10.58u  pd=10.58u  ; one of the 22 xm5 fingers
+xm17  tr   tr   vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=2     as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2 units, diode of the replica
+xm6c  outp tr   vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=22    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 22 units, 0.6 of I(xm5) at tt
+xm6d  outn tr   vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=22    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 22 units, 0.6 of I(xm5) at tt
 
 xcca  n1a  za   cap_cmim w={sqrt((ccomp-2f)/1.5e-3)} l={sqrt((ccomp-2f)/1.5e-3)}
 xrza  za   outp vss  rppd w=2u l={(rzero-35)*2.006u/258.4}                                             ; zero near the output pole
@@ -71,7 +78,7 @@ xrdg  sa   sb   vss  rppd w=0.5u l={(rdeg-140)*0.506u/258.4}                    
 xm10a cmx  cmx  vdd  vdd  sg13_lv_pmos w=10u  l=0.25u ng=2  as=2.9p   ad=2.9p   ps=20.58u  pd=20.58u  ; gm/ID 10 at L 0.25u, tt table
 xm10b cmd  cmx  vdd  vdd  sg13_lv_pmos w=10u  l=0.25u ng=2  as=2.9p   ad=2.9p   ps=20.58u  pd=20.58u  ; gm/ID 10 at L 0.25u, tt table
 
-* injectors, 4x the mirror, 230 uA at tt and 540 uA at slow_cold
+* injectors, 4x the mirror, 280 uA at tt, 420 uA at slow_cold, 90 uA at ff, 1.32 V, 125 C
 xm7a  outp cmd  vdd  vdd  sg13_lv_pmos w=40u  l=0.25u ng=8  as=11.6p  ad=11.6p  ps=80.58u  pd=80.58u  ; gm/ID 9 at L 0.25u, tt table
 xm7b  outn cmd  vdd  vdd  sg13_lv_pmos w=40u  l=0.25u ng=8  as=11.6p  ad=11.6p  ps=80.58u  pd=80.58u  ; gm/ID 9 at L 0.25u, tt table
 
@@ -90,5 +97,6 @@ cw4   cm1  vss 1f
 cw5   vs   vss 1f
 cw6   cmd  vss 2f
 cw7   cmx  vss 1f
+cw8   tr   vss 2f
 
 .ends ota1

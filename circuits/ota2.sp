@@ -9,8 +9,10 @@
 * ------------------------------------------------------------------------------
 * rppd lengths come from 258.4 ohm per square and 35 ohm per contact head
 * at 1 um width, tt table. MIM sides assume 1.5 fF/um^2 plus 2 fF of edge.
+* rzero 1.4k keeps 52 deg at slow_cold, where the tracking sink lowers the
+* output conductance.
 .param ccomp  = 100f
-.param rzero  = 1.2k
+.param rzero  = 1.4k
 .param rload  = 120k
 .param cbyp   = 100f
 .param rsense = 60k
@@ -45,8 +47,16 @@ xm4b  n1b  n1a  vdd  vdd  sg13_lv_pmos w=1.75u l=0.25u ng=1 as=0.507p ad=0.507p 
 * ------------------------------------------------------------------------------
 xm5a  outp n1a  vdd  vdd  sg13_lv_pmos w=55u  l=0.13u ng=11 as=15.95p ad=15.95p ps=110.58u pd=110.58u ; gm/ID 12.5 at L 0.13u, fT 32 GHz, tt table
 xm5b  outn n1b  vdd  vdd  sg13_lv_pmos w=55u  l=0.13u ng=11 as=15.95p ad=15.95p ps=110.58u pd=110.58u ; gm/ID 12.5 at L 0.13u, fT 32 GHz, tt table
-xm6a  outp vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=40    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 40 units, 400 uA
-xm6b  outn vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=40    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 40 units, 400 uA
+xm6a  outp vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=23    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 23 units, 230 uA
+xm6b  outn vbn  vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=23    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 23 units, 230 uA
+
+* Part of the sink follows xm5 through a one-finger replica on the load
+* gates. With every unit fixed, xm5 rose from 0.3 of the sink at slow_cold
+* to 1.1 at ff and 125 C, where the injectors cut off.
+xm5r  tr   cm1  vdd  vdd  sg13_lv_pmos w=5u   l=0.13u ng=1  as=1.45p  ad=1.45p  ps=10.58u  pd=10.58u  ; one of the 11 xm5 fingers
+xm17  tr   tr   vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=2     as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2 units, diode of the replica
+xm6c  outp tr   vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=11    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 11 units, 0.6 of I(xm5) at tt
+xm6d  outn tr   vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  m=11    as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 11 units, 0.6 of I(xm5) at tt
 
 xcca  n1a  za   cap_cmim w={sqrt((ccomp-2f)/1.5e-3)} l={sqrt((ccomp-2f)/1.5e-3)}
 xrza  za   outp vss  rppd w=2u l={(rzero-35)*2.006u/258.4}                                             ; zero near the output pole
@@ -68,7 +78,7 @@ xrdg  sa   sb   vss  rppd w=0.5u l={(rdeg-140)*0.506u/258.4}                    
 xm10a cmx  cmx  vdd  vdd  sg13_lv_pmos w=5u   l=0.25u ng=1  as=1.45p  ad=1.45p  ps=10.58u  pd=10.58u  ; gm/ID 11 at L 0.25u, tt table
 xm10b cmd  cmx  vdd  vdd  sg13_lv_pmos w=5u   l=0.25u ng=1  as=1.45p  ad=1.45p  ps=10.58u  pd=10.58u  ; gm/ID 11 at L 0.25u, tt table
 
-* injectors, 4x the mirror, 120 uA at tt and 270 uA at slow_cold
+* injectors, 4x the mirror, 120 uA at tt, 190 uA at slow_cold, 40 uA at ff, 1.32 V, 125 C
 xm7a  outp cmd  vdd  vdd  sg13_lv_pmos w=20u  l=0.25u ng=4  as=5.8p   ad=5.8p   ps=40.58u  pd=40.58u  ; gm/ID 9 at L 0.25u, tt table
 xm7b  outn cmd  vdd  vdd  sg13_lv_pmos w=20u  l=0.25u ng=4  as=5.8p   ad=5.8p   ps=40.58u  pd=40.58u  ; gm/ID 9 at L 0.25u, tt table
 
@@ -87,5 +97,6 @@ cw4   cm1  vss 1f
 cw5   vs   vss 1f
 cw6   cmd  vss 2f
 cw7   cmx  vss 1f
+cw8   tr   vss 2f
 
 .ends ota2

@@ -41,8 +41,9 @@ Every block is a hand-written SPICE subcircuit in circuits/. The clock, the supp
 
 The figures below come from one run of `.ci/run` in a fresh clone of commit 76c56c3, made on
 2026-12-21 with HOME unset, which ran `signoff run` on both configurations and exited 0. Later
-commits change only documents, the datasheet curves and the scripts that draw them, and the
-project's own pending rows. Every whole-modulator row is simulated on the schematic netlists of the transistors
+commits change documents, the datasheet curves and the scripts that draw them, the project's own
+pending rows, and the output sinks of ota1 and ota2, which the figures below predate (stork-delta
+crossed corners, section 4.1). Every whole-modulator row is simulated on the schematic netlists of the transistors
 with estimated wire loads, every testbench that holds dac_main simulates its extracted netlist
 (capacitance only), and the model rows come from the Python model on block parameters that the
 same run simulated. The modulator's verdict was SIGNOFF OPEN, with 24 of 27 rows met and every
