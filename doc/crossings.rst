@@ -57,25 +57,23 @@ The crossed corners are listed in the following table.
 2 Runs
 ======
 
-``make crossings`` runs every testbench at the four corners, four simulations at a time. It
-issues these commands from the project root:
+``make crossings`` builds the GDS of dac_main and runs every testbench at the four corners, three
+simulations at a time. It issues these commands from the project root:
 
 .. code-block:: sh
 
-   signoff sim benches/dev/crossings.toml dc --corner CORNERS --at dc_fs=-0.5,0.5 -j 4
-   signoff sim benches/dev/crossings.toml stability compliance startup_slow dacmatch --corner CORNERS -j 4
-   signoff sim benches/dev/crossings.toml settle glitch --corner CORNERS -j 4
+   signoff sim benches/dev/crossings.toml dc --corner CORNERS --at dc_fs=-0.5,0.5 -j 3
+   signoff sim benches/dev/crossings.toml stability filter_ota compliance startup_slow dacmatch --corner CORNERS -j 3
+   signoff sim benches/dev/crossings.toml settle glitch --corner CORNERS -j 3
 
-CORNERS stands for the four names above, separated by commas. The configuration holds no limit,
-so every figure is judged here against the sign-off row that holds it. Every figure
-comes from the schematic netlists with their estimated wire loads, at the nominal sample with no
-mismatch, with the sign-off options (gear integration, reltol 1e-3 and trtol 10). A
-whole-modulator dc run takes 390 to 540 s of one core, and each of the other testbenches takes
-seconds to a few minutes.
-
-Note that trtol 10 moves the glitch ratio. With the default trtol the same netlists read 0.081,
-0.685, 0.425 and 0.400 in the order of the table below, while every settling time stays within
-0.01 ns.
+CORNERS stands for the four names above, separated by commas. As in the sign-off configuration,
+every testbench that holds dac_main simulates the netlist extracted from its drawn array
+(capacitance only), and the other blocks are schematic netlists with their estimated wire loads.
+Every run is the nominal sample with no mismatch, with the sign-off options (gear integration,
+reltol 1e-3 and trtol 10). The configuration judges two rows of its own, the phase margins of the
+common-mode loops of ota1 and ota2 (at least 45 deg, section 4.1), and every other figure is
+judged here against the sign-off row that holds it. A whole-modulator dc run takes 9 to 13 minutes
+of one core on a shared host, and each of the other testbenches takes seconds to a few minutes.
 
 3 Results
 =========
@@ -83,8 +81,11 @@ Note that trtol 10 moves the glitch ratio. With the default trtol the same netli
 3.1 Blocks
 ----------
 
-The block figures are given in the following table. A figure that misses its row is marked
-"miss", and "none" means that no figure could be measured.
+The block figures of commit 0550f07 are given in the following table (the two rows of section 4.1
+were judged on commit 0cd3d72, which changes only the configuration). Every figure comes from the
+schematic amplifiers, and those of compliance, dacmatch, settle, glitch and the dac_ref loop from
+the extracted dac_main. startup_slow holds dac_ref and bias alone. A figure that misses its row is
+marked "miss".
 
 .. list-table::
    :header-rows: 1
@@ -98,58 +99,70 @@ The block figures are given in the following table. A figure that misses its row
      - fast_hot_slow_rc
    * - stability.ota1_pm_deg
      - >= 45 deg
-     - 50.5
-     - 64.7 (r)
+     - 50.2
+     - 65.6
      - 51.9
-     - 62.3 (r)
+     - 60.7
    * - stability.ota1_cm_pm_deg
      - >= 45 deg
-     - 96.7
-     - none, miss
-     - 86.4
-     - none, miss
+     - 92.9
+     - 74.2
+     - 83.4
+     - 77.4
    * - stability.ota2_pm_deg
      - >= 45 deg
      - 52.4
-     - 63.2 (r)
-     - 49.9
-     - 65.4 (r)
+     - 64.6
+     - 50.3
+     - 67.5
    * - stability.ota2_cm_pm_deg
      - >= 45 deg
-     - 99.5
-     - none, miss
-     - 88.6
-     - none, miss
+     - 93.7
+     - 79.8
+     - 83.5
+     - 86.9
    * - stability.summer_pm_deg
      - >= 45 deg
-     - 88.4
-     - 98.7 (r)
+     - 88.5
+     - 97.6
      - 88.1
-     - 100.8 (r)
+     - 96.0
    * - stability.summer_cm_pm_deg
      - >= 45 deg
-     - 108.3
-     - 102.1 (r)
-     - 101.1
-     - 104.8 (r)
+     - 108.4
+     - 102.9
+     - 101.2
+     - 106.1
    * - stability.dac_ref_pm_deg
      - >= 45 deg
-     - 64.7
-     - 76.0 (r)
-     - 67.9
-     - 72.2 (r)
+     - 67.8
+     - 77.7
+     - 70.6
+     - 74.6
+   * - stability.ota1_out_cm_v
+     -
+     - 0.631
+     - 0.656
+     - 0.633
+     - 0.671
+   * - stability.ota2_out_cm_v
+     -
+     - 0.640
+     - 0.660
+     - 0.641
+     - 0.674
    * - compliance.margin_mv
      - >= 0 mV
-     - 338.7
-     - 139.2
+     - 338.8
+     - 139.1
      - 325.8
      - -15.9, miss
    * - startup_slow.ref_error_pct
      - <= 2 %
-     - 0.03
-     - 0.32
-     - 0.29
-     - 0.15
+     - 0.08
+     - 0.41
+     - 0.35
+     - 0.08
    * - dacmatch.mean_unit_ua
      -
      - 6.50
@@ -164,27 +177,27 @@ The block figures are given in the following table. A figure that misses its row
      - 0.001
    * - settle.settle_ns
      - <= 1.1 ns
-     - 1.93, miss
-     - 0.81
-     - 2.03, miss
-     - 0.50
+     - 1.124, miss
+     - 0.684
+     - 1.189, miss
+     - 0.448
    * - glitch.charge_ratio
      - <= 0.333
-     - 0.092
-     - 0.668, miss
-     - 0.370, miss
-     - 0.398, miss
+     - 0.297
+     - 0.166
+     - 0.399, miss
+     - 0.262
 
-At fast_hot_low and fast_hot_slow_rc the common-mode loops of ota1 and ota2 have no crossing
-(section 4.1), and ngspice voids a stability run whose measure fails. The figures marked (r) were
-read from the return ratios that the same run recorded, with the same phase-margin script, and
-no row judged them. The dacmatch figures are those of the nominal sample. Its row judges the
-sigma of 30 mismatch samples, which these runs do not draw.
+The output common modes are those of the stability testbench against a vcm of 0.65 V. The
+dacmatch figures are those of the nominal sample. Its row judges the sigma of 30 mismatch
+samples, which these runs do not draw.
 
 3.2 Whole modulator
 -------------------
 
-The dc testbench gives the following figures over 200 cycles after 44.
+The dc testbench of commit 0550f07 gives the following figures over 200 cycles after 44
+(schematic transistors, extracted dac_main). The newest master had been merged before the run and
+held no later change.
 
 .. list-table::
    :header-rows: 1
@@ -198,89 +211,204 @@ The dc testbench gives the following figures over 200 cycles after 44.
      - fast_hot_slow_rc
    * - dc.error_pct (<= 2 %FS)
      - -0.5
+     - 0.29
      - 0.57
-     - 0.71
-     - 0.57
-     - 1.29
+     - 0.14
+     - 1.14
    * - dc.error_pct (<= 2 %FS)
      - +0.5
-     - 0.71
-     - 1.14
-     - 0.57
+     - 0.86
+     - 1.29
+     - 0.43
      - 1.57
    * - dc.peak_fs (<= 1 FS)
      - -0.5
-     - 0.760
-     - 0.931
-     - 1.272, miss
-     - 0.660
+     - 0.689
+     - 0.913
+     - 1.101, miss
+     - 0.690
    * - dc.peak_fs (<= 1 FS)
      - +0.5
-     - 0.697
-     - 1.012, miss
-     - 1.154, miss
-     - 0.707
+     - 0.690
+     - 1.008, miss
+     - 1.164, miss
+     - 0.673
 
-At every corner and either sign the mean code is 1.1 to 3.1% smaller than the input, most at
+The mean code is smaller than the input at every corner and either sign, most at
 fast_hot_slow_rc.
 
-4 Misses
+4 Mended at the crossings
+=========================
+
+4.1 ota1 and ota2 common-mode feedback when hot
+-----------------------------------------------
+
+With ff devices at 125 C, the common-mode loops of ota1 and ota2 lost their crossing, and the
+outputs rested 0.04 to 0.21 V above vcm with the CMFB injectors off (stork-delta design
+failures, section 8.1). Part of each output sink now follows the output PMOS through a replica,
+so that the injectors carry 38 to 155 uA at the hot crossings. The outputs rest within 24 mV of
+vcm at the eight corners and every common-mode margin is at least 67 deg. The case is kept as the
+configuration's rows ota1_cm_stability_crossed and ota2_cm_stability_crossed, met at the four
+crossings with 74.2 and 79.8 deg at worst (fast_hot_low).
+
+At the sign-off corners the stability testbench of commit 0550f07
+(``signoff sim signoff/stork_delta.toml stability --corner tt,slow_hot,slow_cold,fast_cold -j 3``,
+schematic amplifiers) gives the following figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - Before
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - ota1_pm_deg
+     - 51.8 to 59.9
+     - 56.6
+     - 59.9
+     - 50.2
+     - 54.6
+   * - ota1_cm_pm_deg
+     - 64.5 to 100.0
+     - 73.2
+     - 77.0
+     - 92.9
+     - 67.2
+   * - ota2_pm_deg
+     - 52.4 to 60.4
+     - 59.2
+     - 61.7
+     - 52.4
+     - 56.8
+   * - ota2_cm_pm_deg
+     - 69.8 to 99.3
+     - 78.4
+     - 80.1
+     - 93.7
+     - 73.4
+   * - ota1_out_cm_v
+     - 0.623 to 0.646
+     - 0.642
+     - 0.637
+     - 0.631
+     - 0.643
+   * - ota2_out_cm_v
+     - 0.633 to 0.656
+     - 0.649
+     - 0.644
+     - 0.640
+     - 0.651
+
+The "Before" column gives the range over the same four corners on commit 31c8b5d. ota1 loses
+1.6 deg of differential margin at slow_cold, where its sinks now carry less.
+
+The filter amplifier testbench gives the open-loop figures of both amplifiers (schematic) in the
+following table, as "before, after" for commits 31c8b5d and 0550f07. The sign-off corners come
+from benches/dev/blocks.toml and the hot crossings from the crossings configuration. The span is
+the output range over which the incremental gain stays within 10%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot_low
+     - fast_hot_slow_rc
+   * - ota1 dc gain (dB)
+     - 54.4, 54.5
+     - 46.9, 47.2
+     - 51.4, 52.3
+     - 64.0, 64.1
+     - 48.2, 48.2
+     - 55.2, 55.4
+   * - ota2 dc gain (dB)
+     - 54.5, 54.6
+     - 47.2, 47.5
+     - 51.4, 52.3
+     - 62.5, 62.4
+     - 48.2, 48.1
+     - 55.7, 56.0
+   * - ota1 unity gain (GHz)
+     - 1.67, 1.71
+     - 1.19, 1.22
+     - 1.33, 1.36
+     - 2.15, 2.20
+     - 1.58, 1.63
+     - 1.69, 1.80
+   * - ota2 unity gain (GHz)
+     - 1.03, 1.09
+     - 0.69, 0.73
+     - 0.88, 0.94
+     - 1.39, 1.48
+     - 0.93, 0.98
+     - 0.95, 1.06
+   * - ota1 span (V)
+     - 0.978, 0.978
+     - 0.691, 0.690
+     - 0.759, 0.759
+     - 1.207, 1.207
+     - 0.697, 0.697
+     - 1.126, 1.112
+   * - ota2 span (V)
+     - 0.965, 0.965
+     - 0.678, 0.678
+     - 0.739, 0.743
+     - 1.205, 1.203
+     - 0.682, 0.679
+     - 1.118, 1.105
+
+The dc gain and the unity-gain frequency are the same or higher at every corner but for ota2 at
+fast_cold and fast_hot_low (0.1 dB less). The span is the same within 4 mV but at
+fast_hot_slow_rc, where it is 13 to 14 mV smaller now that the outputs no longer rest 0.14 to
+0.16 V high. The tone testbench at tt reads 56.2 dB (63.3 dB before) and the model bench 58.2 dB at
+slow_hot (58.1 dB before). Both are discussed in the design failures, section 8.1.
+
+5 Misses
 ========
 
-4.1 ota1 and ota2 common-mode feedback out of range when hot
---------------------------------------------------------------
-
-With ff devices at 125 C the output common mode of ota1 sits at 0.78 V (1.08 V supply) and
-0.97 V (1.32 V supply) instead of vcm (0.65 V), and that of ota2 at 0.71 V and 0.90 V. The CMFB
-loop gain at 1 kHz is -28 dB and -6 dB at fast_hot_low and -48 dB and -46 dB at
-fast_hot_slow_rc (ota1, ota2), so the phase-margin measure finds no crossing. The CMFB can only
-add current at the outputs through the injectors (xm7a, xm7b). At these corners the output
-stage PMOS (xm5a, xm5b) alone sources more than the NMOS sinks (xm6a, xm6b) take at vcm, and the
-error amplifier drives the injector gate (cmd) to within 0.11 to 0.24 V of the supply, so the
-injectors are off and the outputs rise until the stages balance. The injectors must keep a
-current at every corner, for example by a larger share of the output current through the
-injectors or a CMFB that also controls the sinks.
-
-4.2 Quantizer range at slow devices with fast passives
+5.1 Quantizer range at slow devices with fast passives
 ------------------------------------------------------
 
-At slow_cold_fast_rc the quantizer input reaches 1.272 FS at -0.5 FS and 1.154 FS at +0.5 FS,
-beyond 1 FS at 6 and 4 decisions of the 200. The ideal loop reaches 0.95 FS_q at RC 0.80 with
-the longest loop delay, and the transistors add to it. At this corner the peak moves between
-1.00 and 1.27 FS with small changes of the wire estimates in dac_main and of the time-step
-control, so the loop has no margin left there. At fast_hot_low and +0.5 FS the peak reaches
-1.012 FS at one decision.
+At slow_cold_fast_rc the quantizer input reaches 1.101 FS at -0.5 FS and 1.164 FS at +0.5 FS,
+beyond 1 FS at 4 decisions of the 200 at either sign. The ideal loop reaches 0.95 FS_q at RC 0.80
+with the longest loop delay, and the transistors add to it. On the earlier design the peak moved
+between 1.00 and 1.27 FS with small changes of the wire estimates in dac_main and of the
+time-step control, so the loop has no margin left there. At fast_hot_low and +0.5 FS the peak
+reaches 1.008 FS at one decision.
 
-4.3 DAC settling at the slow corners
+5.2 DAC settling at the slow corners
 ------------------------------------
 
-settle.settle_ns reads 1.93 ns at slow_cold and 2.03 ns at slow_cold_fast_rc against 1.1 ns. It
-follows the floorplan wire estimates in dac_main. At slow_cold the same testbench reads 1.07 ns
-with the former 3 fF source estimates and no line estimates, 1.04 ns with every present estimate
-but the 8 fF on the d, db, cp and cn lines, and 1.61 ns with every one but the 50 fF on the
-source nets. The comparator drivers must be sized for the estimated line loads.
+On the extracted array, settle.settle_ns reads 1.124 ns at slow_cold and 1.189 ns at
+slow_cold_fast_rc against 1.1 ns. The slow_cold figure is the open sign-off row of DAC settling
+(stork-delta design failures, section 6.1), and the fast passives add 65 ps to it.
 
-4.4 Glitch ratio at three crossings
------------------------------------
+5.3 Glitch ratio at slow devices with fast passives
+---------------------------------------------------
 
-With both arrays driven through the comparators' own drivers, glitch.charge_ratio exceeds 0.333
-at fast_hot_low (0.668), slow_cold_fast_rc (0.370) and fast_hot_slow_rc (0.398). The glitch
-charge with the cancellation driven grows from 0.28 fC at slow_cold to 0.80 to 2.93 fC at the
-other corners, while the charge with the cancellation tied off stays between 2.2 and 7.4 fC.
+With both arrays driven through the comparators' own drivers, glitch.charge_ratio reads 0.399 at
+slow_cold_fast_rc against 0.333. The glitch charge with the cancellation driven is 2.31 fC there,
+against 1.70 fC at slow_cold, while the charge with the cancellation tied off stays at 5.7 to
+5.8 fC at both. The other three crossings are met (0.166 to 0.297).
 
-4.5 Compliance at fast devices and the highest supply
+5.4 Compliance at fast devices and the highest supply
 -----------------------------------------------------
 
-At fast_hot_slow_rc the unit cell needs 0.666 V at its output to keep 99% of its 6.46 uA,
+At fast_hot_slow_rc the unit cell needs 0.666 V at its output to keep 99% of its 6.45 uA,
 15.9 mV above the 0.65 V at which the integrator holds it. The knee follows the cascode bias and
 the unit current, which dac_ref sets, so the margin must be restored there or in the unit
 cascode.
 
-5 State of the runs
+6 State of the runs
 ===================
 
-These runs were made before the comparator drivers were resized, before dac_main was drawn and
-its cancellation devices narrowed to 0.6 um, and before the last revision of ota1 and dac_ref for
-DC mismatch. The settle and glitch figures above are therefore those of the schematic with its
-floorplan wire estimates. The crossings were not run again on the drawn array, and the misses of
-section 4 are listed as open in signoff/pending.
+Every figure of sections 3 and 4 comes from commit 0550f07, on the comparator drivers as resized
+and with the drawn dac_main extracted. The misses of section 5 are listed as open in
+signoff/pending.

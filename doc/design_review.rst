@@ -216,7 +216,8 @@ concern the first cut and S1 to S6 the extended plan.
      - Phase margin was unknown with slow transistors and fast capacitors.
      - major
      - The crossing runs include the stability testbench at slow devices with fast passives.
-     - doc/crossings.rst (ota2 49.9 deg, the lowest differential margin there)
+     - stork-delta crossed corners, section 3.1 (ota2 50.3 deg, the lowest differential margin
+       there)
    * - S1
      - An open-loop replay of the transistor codes through the model's filter diverges.
      - serious

@@ -320,3 +320,54 @@ to 55.9 dB, with more in-band noise in bins 4 to 11, and returns of L 2 um still
 Combined with the narrower cascode of section 6.1 the model read 56.6 dB at slow_hot. The change
 was not kept, because the cause of the tone loss is not understood, and the noise stays over its
 budget.
+
+8 Crossed corners
+=================
+
+8.1 Common-mode feedback of ota1 and ota2 at ff and 125 C
+---------------------------------------------------------
+
+At fast_hot_low the outputs of ota1 and ota2 sat 47 and 43 mV above vcm with 2 dB of
+common-mode loop gain, and at fast_hot_slow_rc they sat at 0.84 and 0.86 V and the stability
+testbench found no crossing of either common-mode loop (crossed corners, schematic amplifiers,
+commit 31c8b5d). The CMFB can only add current at the outputs through the injectors xm7, so the
+sinks xm6 must take more than the output PMOS xm5 at every corner. xm5 (L 0.13 um) mirrors the
+first-stage loads xm3 (L 0.5 um), and the current ratio follows the threshold difference of the
+two lengths: 1.5 at slow_cold, 3.3 at tt and 4.6 to 4.9 at ff and 125 C, against 5.3 drawn. With
+80 fixed sink units the injectors of ota1 carried 600 uA at slow_cold and 28 uA at fast_hot_low,
+and at fast_hot_slow_rc xm5 alone sourced 920 uA against 910 uA of sink.
+
+Two other fixes were tried on the stability testbench. More fixed units (100 and 50) restored the
+loops, but the injectors then carried more at every corner and the differential gain fell by about
+1 dB everywhere. Floor sinks, switched in when a replica of one injector finger fell below a
+reference current, left the sign-off corners untouched, but their mirror poles left 41 to 50 deg
+of common-mode margin at fast_hot_low and the outputs up to 48 mV above vcm.
+
+Each sink is now split into fixed units (48 in ota1, 23 in ota2) and units that mirror a
+one-finger replica of xm5 on the load gates (22 and 11 units, 0.6 of the xm5 current at tt). The
+injectors keep 90 and 38 uA at fast_hot_slow_rc, the outputs rest within 24 mV of vcm at all
+eight corners, and the common-mode margin is at least 67 deg (commit 0550f07). The tt operating
+point is unchanged. At slow_cold the sinks carry less and the output conductance falls, so ota1
+lost 1.6 deg of differential margin (51.8 to 50.2 deg) while its dc gain rose by 1 dB. A ccomp of
+150 fF restores that margin but costs 7% of the unity-gain frequency and was not taken. ota2 took
+an rzero of 1.4 kOhm, which keeps its 52.4 deg.
+
+The tone testbench at tt (schematic transistors, extracted dac_main) read 56.2 dB after the fix,
+against 63.3 dB before. Its in-band error lies in the five bins from 5 to 10 MHz, and this record
+moves by several dB with small changes. Copies of the project run through the same testbench
+read 59.2 dB for the design before the fix with rzero of ota2 at 1.4 kOhm, 60.4 dB with 2 fF more
+on the cmd node of ota1 and 52.4 dB with 2 fF more on that of ota2. The fix read 51.1 to 58.6 dB
+over four variants (rzero of ota2 at 1.2 kOhm, ota1 alone, an RC filter on the tracking gates,
+2 fF more on cmd), and the floor sinks, which are off at tt, read 59.6 dB. The two sets overlap,
+and the fix reads about 4 dB lower on average, which these nine runs cannot tell apart from the
+spread of the record. The model bench reads 58.2 dB at slow_hot against its 58 dB row.
+
+8.2 DAC misses on the extracted array at the crossings
+------------------------------------------------------
+
+On the extracted array three DAC figures still miss at the crossed corners (commit 0550f07). The
+settling time reads 1.189 ns at slow_cold_fast_rc, 65 ps more than the open 1.124 ns of slow_cold,
+whose cause is given in section 6.1. The glitch ratio reads 0.399 at slow_cold_fast_rc, where the
+driven glitch charge grows to 2.31 fC against 1.70 fC at slow_cold with the same tied-off charge,
+so the cancellation leaves a larger residue there. The compliance margin reads -15.9 mV at
+fast_hot_slow_rc, set by the cascode bias and unit current of dac_ref. None of them is fixed yet.

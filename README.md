@@ -131,8 +131,12 @@ at tt.
 
 The sum is 1.43 + 3 x 0.27 = 2.24 %FS against 2 %FS, so the budget does not hold at the worst
 corner, whose systematic part exceeds its 1 %FS share. At tt the dc testbench reads 0.71 %FS, which
-leaves 1.47 %FS. The whole dc testbench was run at three seeds outside CI (`make dc-seeds`) on an
-earlier design, with errors of up to 2.00 %FS, and has not been run again on the present one.
+leaves 1.47 %FS. On commit 0550f07 the dc testbench reads 1.29 %FS at slow_hot and +0.5 FS (signoff
+sim at slow_hot alone), so the sum is 2.10 %FS. The whole dc testbench was run at three mismatch
+seeds outside CI (`make dc-seeds`, six runs at tt) on commit 0cd3d72, with the schematic
+transistors and the extracted dac_main. The errors were 1.14, 0.71 and 0.71 %FS at -0.5 FS and
+1.14, 1.14 and 1.00 %FS at +0.5 FS, with quantizer peaks of 0.69 to 0.89 FS. The same run on an
+earlier design and the dac_main schematic had read up to 2.00 %FS.
 
 ### 2.4 Model
 
