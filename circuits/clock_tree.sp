@@ -33,27 +33,40 @@ xmd5p   dl5    dl4    vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.
 * Pulse end
 * ------------------------------------------------------------------------------
 
-* The pulse must end before ck falls and the latch resets, and last long enough for
-* the clocked inverters to settle. Its width of 0.22 to 0.54 ns is not timing critical.
-xmw1n   wd1    dl5    vss    vss   sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ L 0.3 stage, 110 ps at tt
+* The pulse lasts 0.34 ns at fast_cold and 0.77 to 0.82 ns at the slow corners, so a
+* decision that the latch makes late in the period is still driven through in full. It
+* must end before ck falls and the latch resets, which leaves 0.29 ns at slow_hot.
+xmw1n   wd1    dl5    vss    vss   sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ L 0.16 stage
 xmw1p   wd1    dl5    vdd    vdd   sg13_lv_pmos w=1u l=0.16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ twice the NMOS
 xmw2n   wd2    wd1    vss    vss   sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ slow stage
 xmw2p   wd2    wd1    vdd    vdd   sg13_lv_pmos w=1u l=0.16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ slow stage
 xmw3n   wd3    wd2    vss    vss   sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ slow stage
 xmw3p   wd3    wd2    vdd    vdd   sg13_lv_pmos w=1u l=0.16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ slow stage
+xmw4n   wd4    wd3    vss    vss   sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ slow stage
+xmw4p   wd4    wd3    vdd    vdd   sg13_lv_pmos w=1u l=0.16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ slow stage
+xmw5n   wd5    wd4    vss    vss   sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ slow stage
+xmw5p   wd5    wd4    vdd    vdd   sg13_lv_pmos w=1u l=0.16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ slow stage
+xmw6n   wd6    wd5    vss    vss   sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ slow stage
+xmw6p   wd6    wd5    vdd    vdd   sg13_lv_pmos w=1u l=0.16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ slow stage
+xmw7n   wd7    wd6    vss    vss   sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ slow stage
+xmw7p   wd7    wd6    vdd    vdd   sg13_lv_pmos w=1u l=0.16u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ slow stage
 
 * ------------------------------------------------------------------------------
 * Pulse gate and ckd driver
 * ------------------------------------------------------------------------------
 
-* NAND of dl5 and wd3, low from the rise of dl5 to the fall of wd3
-xmgn1   ckdn   dl5    gx     vss   sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u      $ series pair, FO3 into the ckd driver
-xmgn2   gx     wd3    vss    vss   sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u      $ series pair
+* NAND of dl5 and wd7, low from the rise of dl5 to the fall of wd7
+xmgn1   ckdn   dl5    gx     vss   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ series pair, FO3 into the ckd driver
+xmgn2   gx     wd7    vss    vss   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ series pair
 xmgp1   ckdn   dl5    vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ parallel pull-up
-xmgp2   ckdn   wd3    vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ parallel pull-up
+xmgp2   ckdn   wd7    vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ parallel pull-up
 
 * ckd driver
-xm3n    ckd    ckdn   vss    vss   sg13_lv_nmos w=12u l=0.13u ng=1 as=3.48p ad=3.48p ps=24.6u pd=24.6u     $ FO3 into 7 retiming stages and wire, 90 fF
+* The falling edge of ckd is slow on purpose. The clocked NMOS of the retiming stage
+* then lets go of md or mb while its data NMOS still holds the node, so it injects
+* almost no charge, and the DAC current stays within 0.6% of its final value after
+* the pulse. A fast fall kicked the d lines and moved the current by up to 2.8%.
+xm3n    ckd    ckdn   vss    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ weak on purpose, see above
 xm3p    ckd    ckdn   vdd    vdd   sg13_lv_pmos w=24u l=0.13u ng=1 as=6.96p ad=6.96p ps=48.6u pd=48.6u     $ twice the NMOS
 
 * wire loads
