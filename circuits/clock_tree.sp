@@ -65,7 +65,8 @@ xmgp2   ckdn   wd7    vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.
 * The falling edge of ckd is slow on purpose. The clocked NMOS of the retiming stage
 * then lets go of md or mb while its data NMOS still holds the node, so it injects
 * almost no charge, and the DAC current stays within 0.6% of its final value after
-* the pulse. A fast fall kicked the d lines and moved the current by up to 2.8%.
+* the pulse. With a fast fall the current left its 1% band again at 1.16 ns at
+* slow_cold.
 xm3n    ckd    ckdn   vss    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ weak on purpose, see above
 xm3p    ckd    ckdn   vdd    vdd   sg13_lv_pmos w=24u l=0.13u ng=1 as=6.96p ad=6.96p ps=48.6u pd=48.6u     $ twice the NMOS
 

@@ -222,10 +222,18 @@ testbench 0.105, 0.159, 0.243 and 0.237 at tt, slow_hot, slow_cold and fast_cold
 met. The tone testbench at tt then fell from 63.3 to 57.1 dB (56.6 against 59.6 dB at a 90 degree
 input phase), for a cause not found, and the model bench read 57.65 dB at slow_hot against the
 58 dB row of the model, because the new unit currents of its fixed mismatch draw cost 0.5 dB.
-The change was not kept, and the row stays open at 1.124 ns. Two more changes were tried on copies
+The change was not kept, and the row stayed open at 1.124 ns. Two more changes were tried on copies
 of the extracted deck: a cascode of W 4 um and L 1 um read 1.316 ns, and clocked NMOS of 2 um in
 the retiming stage read 1.013 ns, but d and db then crossed at 0.60 of the supply and the glitch
 ratio at slow_cold rose to 0.384.
+
+The longer ckd pulse of section 7.3 moved the falling ckd edge out of the settling window. With
+the old fast fall the edge then kicked the current out of its 1% band again at 1.16 ns at
+slow_cold. ckd now falls through a 1 um NMOS, so the clocked NMOS of the retiming stage lets go of
+md or mb while its data NMOS still holds the node. On commit 021ef72 the settle testbench reads
+0.646, 0.987, 0.876 and 0.418 ns at tt, slow_hot, slow_cold and fast_cold and the glitch testbench
+0.093, 0.080, 0.277 and 0.266 on the extracted array (signoff sim), so the row is met. The current
+stays within 0.6% of its final value after the pulse.
 
 6.2 Cancellation width on the product's drivers
 -----------------------------------------------
@@ -284,6 +292,11 @@ because the retiming pulse sets the switching instant. A larger loop delay would
 x1 peak, but the measured delay gives no room for it. The rows stay open with the figures of the
 model as built.
 
+After the longer ckd pulse of section 7.3 the same testbench reads x1 errors of 10.3, 28.7, 1.5
+and 17.5% and x2 errors of 7.2, 19.1, 2.4 and 3.2% at tt, slow_hot, slow_cold and fast_cold
+(commit 021ef72). The figure moved by 10% or more with a change that leaves the integrators
+alone, which is the size of the model's own spread over jitter seeds.
+
 7.2 Summer gain against the drawn ratio
 ---------------------------------------
 
@@ -297,9 +310,33 @@ figure is now divided by 0.784 of the ratio, and the same parameters read 58.1 d
 
 The swing testbench runs the tone record at every corner. At slow_cold the transistors read
 38.6 dB, against 63.3 dB at tt, 60.7 dB at slow_hot and 61.3 dB at fast_cold, while the model on
-the same record reads 52.5 dB. The spectrum is flat at about -15 dB a bin from DC to 16 MHz, so
-the error enters unshaped at the input, as the coupling of section 6.3 did at tt. The sndr row is
-held at tt alone, and the cause at slow_cold is not found yet.
+the same record read 52.5 dB. The in-band error was flat from DC to 16 MHz, so it entered
+unshaped at the input.
+
+Ten thermometer transitions of that record came 50 to 220 ps later than the rest, each in a cycle
+where the quantizer input lay within 3% of an LSB of a threshold. Copies of the quant_comparator
+testbench with inputs stepped in 0.05 mV steps near one threshold (runs made while designing and
+not kept in the project) showed the cause. At ss, 1.08 V and -40 C the latch regenerates with a
+time constant of about 85 ps, and inputs within about 1 mV of the threshold were resolved only
+after ckd rose. While the latch is undecided both clocked inverters pull md and mb low, so both
+switches of the unit conduct. A decision that landed near the end of the 0.3 ns pulse was cut
+off part way, and d then crossed mid-supply up to 0.47 ns after the pulse had ended, driven only
+by the weak DC ties.
+
+Two retiming stages that never turn both switches of a unit on were tried first. One pulled md
+and mb down only on the other side's win, and the other put a set-reset latch ahead of the clocked
+inverters. Both moved the DAC late on a late decision and read 40.3 to 50.6 dB at slow_cold and
+55.0 to 60.1 dB at tt (tone testbench). The set-reset latch also put two more gates into one
+edge, and t then arrived 150 ps late on a 7 mV step at slow_cold (tarrival testbench). Neither
+was kept.
+
+The ckd pulse now ends after seven L 0.16 stages in place of three. It lasts 0.77 to 0.82 ns at
+the slow corners and 0.34 ns at fast_cold and still ends before ck falls, so a late decision has
+about six more time constants of the latch to land inside it. The latch and the retiming stage
+are unchanged. On commit 021ef72 the swing testbench reads 64.7, 55.0, 54.9 and 68.2 dB at tt,
+slow_hot, slow_cold and fast_cold on the extracted array, and the model reads 62.4, 56.0, 52.9 and
+64.1 dB on the same records. The project row tone_corners holds this record to 50 dB at every
+corner.
 
 7.4 Noise of the common-mode returns
 ------------------------------------
