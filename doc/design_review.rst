@@ -42,7 +42,7 @@ signoff/pending and are not covered yet.
      - At RC 1.235 the slow-corner model row had no margin, and 3 of 10 mismatch draws missed 58 dB.
      - major
      - NTF zeros at 5.77 MHz by the resonator g, and a peak-SNDR budget summed from its parts.
-     - model row model_sndr (pending). The ideal-loop sweep of model/loop.py shows the SQNR part.
+     - model row model_sndr. The ideal-loop sweep of model/loop.py shows the SQNR part.
    * - R4
      - The resonator leaves the loop filter with finite DC gain, so the signal transfer is 0.985 at
        DC and +0.5 FS reads -0.9% FS.
@@ -87,7 +87,8 @@ signoff/pending and are not covered yet.
      - dac_ref noise modulates every unit at once and exceeds the whole noise budget.
      - major
      - Reference branch of at least 8 I_u and filtered bias lines.
-     - dac_ref .noise estimate for the model, model_sndr (pending)
+     - dac_ref .noise estimate for the model, model_sndr. The noise budget itself is not met and
+       stands in signoff/pending (noise_budget).
    * - R12
      - With FS_q = 0.4 V the outer preamplifier pairs are fully steered at ss, 1.08 V, -40 C.
      - major
@@ -151,10 +152,11 @@ with what the design now does about each, under labels P1 to P4.
      - The output encoder had no ports, output code, capture edge or latency, so the flow could
        leave the t inputs unconstrained.
      - major
-     - Not built yet. The encoder takes t0..t6 on the rising edge of clk and gives the two's
-       complement code n - 4 one cycle later. The flow constrains t0..t6 with the arrival times
-       of the quantizer outputs after clk.
-     - encoder and flow benches (pending)
+     - The encoder takes t0..t6 on the rising edge of clk and gives the two's complement code
+       n - 4 with a valid bit two periods after the sampling edge. The flow constrains t0..t6
+       with the arrival times of the quantizer outputs after clk (make tarrival).
+     - encoder and flow benches (rows logic_bench, logic_reset, flow_setup, flow_hold and
+       flow_violations)
 
 3 Review of the first cut
 =========================
