@@ -454,8 +454,8 @@ counted, so a single bubble costs one LSB. Reset clears both register stages, an
 with the first code that comes from a captured t.
 
 The thermometer outputs arrive at the t pins after the rising clk edge as given in the following
-table, each pin loaded by 3 fF of encoder input and 10 fF of wire (make tarrival, schematic
-quantizer, the four sign-off corners).
+table, each pin loaded by 3 fF of encoder input and 10 fF of wire (make tarrival on commit
+021ef72, schematic quantizer, the four sign-off corners).
 
 .. list-table::
    :header-rows: 1
@@ -465,25 +465,25 @@ quantizer, the four sign-off corners).
      - Latest (ns)
      - Slowest 20-80% (ns)
    * - tt
-     - 0.558
-     - 0.566
-     - 0.070
+     - 0.551
+     - 0.561
+     - 0.069
    * - slow_hot
-     - 0.892
-     - 0.897
-     - 0.115
+     - 0.881
+     - 0.887
+     - 0.114
    * - slow_cold
-     - 0.902
-     - 0.926
+     - 0.885
+     - 0.924
      - 0.106
    * - fast_cold
-     - 0.376
-     - 0.379
+     - 0.371
+     - 0.375
      - 0.047
 
 The encoder is placed and routed by the kit's stock OpenROAD flow (flow/run_flow.sh) with the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5% derate, input delays of
-0.375 ns (min) and 0.926 ns (max) on t and an output delay of 0.5 ns on code and valid. The
+0.370 ns (min) and 0.925 ns (max) on t and an output delay of 0.5 ns on code and valid. The
 results of the sign-off run are given in the following table.
 
 .. list-table::

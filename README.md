@@ -156,7 +156,7 @@ rtl/encoder.sv captures t on the rising clk edge and presents n - 4 in two's com
 later, with a valid bit beside the data. Its Icarus testbench compares 1024 cycles of decisions
 from the loop model, bubbles included, and its reset test counts unknown outputs. The kit's stock
 OpenROAD flow places and routes it at the slow and fast corners with a 5% derate, input delays of
-0.375 and 0.926 ns from the measured arrival of t at the quantizer's pins (make tarrival) and an
+0.370 and 0.925 ns from the measured arrival of t at the quantizer's pins (make tarrival) and an
 output delay of 0.5 ns.
 
 ### 2.6 Open rows and parts
