@@ -82,7 +82,9 @@ of one core on a shared host, and each of the other testbenches takes seconds to
 ----------
 
 The block figures of commit 0550f07 are given in the following table (the two rows of section 4.1
-were judged on commit 0cd3d72, which changes only the configuration). Every figure comes from the
+were judged on commit 0cd3d72, which changes only the configuration). settle and glitch were run
+on commit 974bffb, the merge of the newest master with its longer ckd pulse (stork-delta design
+failures, section 7.3). Every figure comes from the
 schematic amplifiers, and those of compliance, dacmatch, settle, glitch and the dac_ref loop from
 the extracted dac_main. startup_slow holds dac_ref and bias alone. A figure that misses its row is
 marked "miss".
@@ -177,18 +179,20 @@ marked "miss".
      - 0.001
    * - settle.settle_ns
      - <= 1.1 ns
-     - 1.124, miss
-     - 0.684
-     - 1.189, miss
-     - 0.448
+     - 0.876
+     - 0.671
+     - 1.134, miss
+     - 0.447
    * - glitch.charge_ratio
      - <= 0.333
-     - 0.297
-     - 0.166
-     - 0.399, miss
-     - 0.262
+     - 0.277
+     - 0.163
+     - 0.367, miss
+     - 0.265
 
-The output common modes are those of the stability testbench against a vcm of 0.65 V. The
+Before the merge, on commit 0550f07, settle read 1.124, 0.684, 1.189 and 0.448 ns and glitch
+0.297, 0.166, 0.399 and 0.262 in the order of the table. The output common modes are those of
+the stability testbench against a vcm of 0.65 V. The
 dacmatch figures are those of the nominal sample. Its row judges the sigma of 30 mismatch
 samples, which these runs do not draw.
 
@@ -383,20 +387,20 @@ between 1.00 and 1.27 FS with small changes of the wire estimates in dac_main an
 time-step control, so the loop has no margin left there. At fast_hot_low and +0.5 FS the peak
 reaches 1.008 FS at one decision.
 
-5.2 DAC settling at the slow corners
-------------------------------------
+5.2 DAC settling at slow devices with fast passives
+----------------------------------------------------
 
-On the extracted array, settle.settle_ns reads 1.124 ns at slow_cold and 1.189 ns at
-slow_cold_fast_rc against 1.1 ns. The slow_cold figure is the open sign-off row of DAC settling
-(stork-delta design failures, section 6.1), and the fast passives add 65 ps to it.
+On the extracted array with the longer ckd pulse, settle.settle_ns reads 1.134 ns at
+slow_cold_fast_rc against 1.1 ns, while slow_cold meets the row with 0.876 ns. Before the merge
+the two corners read 1.189 and 1.124 ns.
 
 5.3 Glitch ratio at slow devices with fast passives
 ---------------------------------------------------
 
-With both arrays driven through the comparators' own drivers, glitch.charge_ratio reads 0.399 at
-slow_cold_fast_rc against 0.333. The glitch charge with the cancellation driven is 2.31 fC there,
-against 1.70 fC at slow_cold, while the charge with the cancellation tied off stays at 5.7 to
-5.8 fC at both. The other three crossings are met (0.166 to 0.297).
+With both arrays driven through the comparators' own drivers, glitch.charge_ratio reads 0.367 at
+slow_cold_fast_rc against 0.333 (commit 974bffb). The glitch charge with the cancellation driven
+is 2.10 fC there, against 1.54 fC at slow_cold, while the charge with the cancellation tied off
+stays at 5.6 to 5.7 fC at both. The other three crossings are met (0.163 to 0.277).
 
 5.4 Compliance at fast devices and the highest supply
 -----------------------------------------------------
@@ -409,6 +413,7 @@ cascode.
 6 State of the runs
 ===================
 
-Every figure of sections 3 and 4 comes from commit 0550f07, on the comparator drivers as resized
-and with the drawn dac_main extracted. The misses of section 5 are listed as open in
+The figures of sections 3 and 4 come from commit 0550f07, on the comparator drivers as resized
+and with the drawn dac_main extracted, but for those that name commit 974bffb, which adds the
+longer ckd pulse of the newest master. The misses of section 5 are listed as open in
 signoff/pending.

@@ -389,22 +389,23 @@ lost 1.6 deg of differential margin (51.8 to 50.2 deg) while its dc gain rose by
 150 fF restores that margin but costs 7% of the unity-gain frequency and was not taken. ota2 took
 an rzero of 1.4 kOhm, which keeps its 52.4 deg.
 
-The tone testbench at tt (schematic transistors, extracted dac_main) read 56.2 dB after the fix,
-against 63.3 dB before. Its in-band error lies in the five bins from 5 to 10 MHz, and this record
-moves by several dB with small changes. Copies of the project run through the same testbench
-read 59.2 dB for the design before the fix with rzero of ota2 at 1.4 kOhm, 60.4 dB with 2 fF more
-on the cmd node of ota1 and 52.4 dB with 2 fF more on that of ota2. The fix read 51.1 to 58.6 dB
-over four variants (rzero of ota2 at 1.2 kOhm, ota1 alone, an RC filter on the tracking gates,
-2 fF more on cmd), and the floor sinks, which are off at tt, read 59.6 dB. The two sets overlap,
-and the fix reads about 4 dB lower on average, which these nine runs cannot tell apart from the
-spread of the record. The model bench reads 58.2 dB at slow_hot against its 58 dB row.
+The tone testbench at tt (schematic transistors, extracted dac_main) read 56.2 dB after the fix
+(commit 0550f07, before the longer ckd pulse of section 7.3), against 63.3 dB before. Its in-band
+error lies in the five bins from 5 to 10 MHz, and this record moves by several dB with small
+changes. Copies of the project run through the same testbench read 59.2 dB for the design before
+the fix with rzero of ota2 at 1.4 kOhm, 60.4 dB with 2 fF more on the cmd node of ota1 and 52.4 dB
+with 2 fF more on that of ota2. The fix read 51.1 to 58.6 dB over four variants (rzero of ota2 at
+1.2 kOhm, ota1 alone, an RC filter on the tracking gates, 2 fF more on cmd), and the floor sinks,
+which are off at tt, read 59.6 dB. The two sets overlap, and the fix reads about 4 dB lower on
+average, which these nine runs cannot tell apart from the spread of the record. The model bench
+reads 58.2 dB at slow_hot against its 58 dB row.
 
 8.2 DAC misses on the extracted array at the crossings
 ------------------------------------------------------
 
-On the extracted array three DAC figures still miss at the crossed corners (commit 0550f07). The
-settling time reads 1.189 ns at slow_cold_fast_rc, 65 ps more than the open 1.124 ns of slow_cold,
-whose cause is given in section 6.1. The glitch ratio reads 0.399 at slow_cold_fast_rc, where the
-driven glitch charge grows to 2.31 fC against 1.70 fC at slow_cold with the same tied-off charge,
-so the cancellation leaves a larger residue there. The compliance margin reads -15.9 mV at
-fast_hot_slow_rc, set by the cascode bias and unit current of dac_ref. None of them is fixed yet.
+On the extracted array three DAC figures still miss at the crossed corners. With the longer ckd
+pulse (commit 974bffb) the settling time reads 1.134 ns at slow_cold_fast_rc, where slow_cold
+reads 0.876 ns, and the glitch ratio reads 0.367 there. Its driven glitch charge grows to 2.10 fC
+against 1.54 fC at slow_cold with about the same tied-off charge, so the cancellation leaves a
+larger residue with fast passives. The compliance margin reads -15.9 mV at fast_hot_slow_rc
+(commit 0550f07), set by the cascode bias and unit current of dac_ref. None of them is fixed yet.
