@@ -200,8 +200,9 @@ samples, which these runs do not draw.
 -------------------
 
 The dc testbench of commit 0550f07 gives the following figures over 200 cycles after 44
-(schematic transistors, extracted dac_main). The newest master had been merged before the run and
-held no later change.
+(schematic transistors, extracted dac_main). The longer ckd pulse of the newest master landed
+after these runs, and the three cases that had missed or come close were run again on the merge,
+commit 974bffb, below the table.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +240,29 @@ held no later change.
      - 0.673
 
 The mean code is smaller than the input at every corner and either sign, most at
-fast_hot_slow_rc.
+fast_hot_slow_rc. On commit 974bffb the dc testbench reads the following figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 20 20 20
+
+   * - Figure
+     - dc_fs
+     - fast_hot_low
+     - slow_cold_fast_rc
+     - decisions above 1 FS
+   * - dc.error_pct, dc.peak_fs
+     - -0.5
+     -
+     - 0.71, 1.457, miss
+     - 17 of 200
+   * - dc.error_pct, dc.peak_fs
+     - +0.5
+     - 1.43, 1.000
+     - 1.00, 1.007, miss
+     - 0 and 1 of 200
+
+The other five cases were not run again on the merge.
 
 4 Mended at the crossings
 =========================
@@ -380,12 +403,14 @@ slow_hot (58.1 dB before). Both are discussed in the design failures, section 8.
 5.1 Quantizer range at slow devices with fast passives
 ------------------------------------------------------
 
-At slow_cold_fast_rc the quantizer input reaches 1.101 FS at -0.5 FS and 1.164 FS at +0.5 FS,
-beyond 1 FS at 4 decisions of the 200 at either sign. The ideal loop reaches 0.95 FS_q at RC 0.80
-with the longest loop delay, and the transistors add to it. On the earlier design the peak moved
-between 1.00 and 1.27 FS with small changes of the wire estimates in dac_main and of the
-time-step control, so the loop has no margin left there. At fast_hot_low and +0.5 FS the peak
-reaches 1.008 FS at one decision.
+With the longer ckd pulse (commit 974bffb) the quantizer input at slow_cold_fast_rc reaches
+1.457 FS at -0.5 FS, beyond 1 FS at 17 decisions of the 200, and 1.007 FS at +0.5 FS at one
+decision. Before the merge (commit 0550f07) it read 1.101 and 1.164 FS at 4 decisions at either
+sign. The ideal loop reaches 0.95 FS_q at RC 0.80 with the longest loop delay, and the
+transistors add to it. On the earlier design the peak moved between 1.00 and 1.27 FS with small
+changes of the wire estimates in dac_main and of the time-step control, so the loop has no margin
+left there. At fast_hot_low and +0.5 FS the peak reads 1.000 FS on the merge (1.008 FS at one
+decision before it).
 
 5.2 DAC settling at slow devices with fast passives
 ----------------------------------------------------
