@@ -120,9 +120,10 @@ PMOS mirror leg xpref worked at 0.33 V of vsd and the leg xpbn that feeds the ar
 about 0.53 V, which at 1.08 V and 125 C made a ratio error of a few percent. The dac_ref
 amplifier had a systematic offset, because the vds of its mirror load differed by 40 mV. R_ref is
 now 13.35 um long, two R_ref segments in xpbn's drain bring its vsd near that of xpref, and the
-amplifier's load runs at the current density of the mirror. The static full-scale error is now
+amplifier's load runs at the current density of the mirror. The static full-scale error was then
 -0.15, 0.21, -1.71 and -0.09% at tt, slow_cold, slow_hot and fast_cold (dcerror testbench,
-schematic).
+schematic). With R_ref at W 4 um (section 4.3) it read 0.07, 0.06, -0.41 and 0.26% (dcerror
+testbench, extracted dac_main). Sections 4.6 and 4.7 explain why the whole loop reads more.
 
 4.2 dac_ref amplifier in triode at slow_hot
 -------------------------------------------
@@ -165,6 +166,58 @@ The dcerror testbench closes ota1 with 20 kOhm resistors in place of C1. Its fir
 balanced the code where x1 crossed zero, which left the current of the ota1 offset in those
 resistors and weighed every mV of offset as 0.3 %FS instead of the 0.2 %FS that R_in gives in
 the modulator. The measurement now balances where the resistor current x1 + vg1 crosses zero.
+
+4.6 Slow recovery of the DAC bias line
+--------------------------------------
+
+The dc testbench read 1.43 %FS at slow_hot and +0.5 FS and 0.43 %FS at -0.5 FS, while the
+dcerror testbench put the static error at +0.5 FS at 0.20 %FS (signoff sim of both testbenches at
+slow_hot, extracted dac_main). A copy of the dc testbench deck with zero-volt sources in R_in, R_g,
+the main DAC outputs and the common-mode returns was used to balance the charge into the virtual
+ground of integrator 1 over the 200-cycle window. The record starts from an operating point with
+every unit on outn and integrator 1 out of balance, and vg1n sits at 0.32 V, below the compliance
+of the units. When the first decisions move every unit to outp, the unit source nets rise from
+0.255 to 0.30 V and lift vbn through the gate capacitance of the array, and vgr sags by 4 mV for
+about 40 cycles. vbn rose by 7.7 mV and then recovered only through the gm of the replica diode
+xdbn (111 uS at 25 uA) against the 35 pF of the array gates and the 20 pF of xdbn itself, a time
+constant of about 0.5 us at slow_hot. Over the window vbn sat 2.9 mV high on average and the unit
+current 1.4% high, which alone gave -0.71 %FS at +0.5 FS. At -0.5 FS the first decisions kick vbn
+by only 0.3 mV.
+
+A replica at 16 I_u on four times the width (xpbn with its two drain resistors, xcbn and xdbn)
+spreads the kick over twice the capacitance and decays with about 0.2 us. The probed copy at
+slow_hot read 0.71 and 0.29 %FS at +0.5 and -0.5 FS, and a replica at 32 I_u read the same
+0.71 %FS at +0.5 FS. The wider xpbn adds 40% to the gate capacitance on vgr, which the amplifier's
+60 uA tail slews at power-up, so the voltage across R_ref came within 2% only at 553 ns at
+slow_hot and the startup testbench, whose record ends at 600 ns, gave no figure. A tail of 90 uA
+with a load 1.5 times wider settled it at 445 ns (slow_hot) and kept the phase margin of the
+dac_ref loop at 70.9 degrees or more, and the dc testbench read 0.71 %FS at slow_hot and
++0.5 FS. The model bench then read 57.88 dB at slow_hot against the 58 dB row (58.21 dB with the
+replica alone), and the tone testbench at tt 56.0 dB, so the change was not kept (signoff sim of
+the startup, stability, dc, model and tone testbenches).
+
+4.7 Loop gain against the static ratio
+--------------------------------------
+
+The same probes show why the dc testbench reads about 0.5 %FS more than the dcerror testbench at
+every corner, with the sign of a gain error. The 100 Ohm input source feeds R_b of the summer as
+well as R_in, so the input current sits 1.9% (slow_hot) to 2.4% (fast_cold) below V_FS/R_in,
+not the 0.9 to 1.2% of R_in alone on which R_ref was centred. That costs about 0.5 %FS at
+0.5 FS. The fast DAC subtracts k0 times the code at the summer, so x2 rests at 58 to 84 mV at
++-0.5 FS and R_g returns another 0.19 to 0.28 %FS.
+
+With the replica of section 4.6, R_ref lengthened to 55.13 um, which sets the DAC full scale 1.4%
+below the static ratio, brought the probed copy to within 0.57 %FS at every corner (0.00, -0.14,
+0.14 and -0.14 %FS at +0.5 FS and -0.14, -0.14, -0.57 and 0.00 %FS at -0.5 FS at tt, slow_hot,
+slow_cold and fast_cold). The model bench then read 57.61 dB at slow_hot against the 58 dB row,
+because the model takes the lower full scale (dac_gain 0.976) as less headroom, and the change
+was not kept.
+
+The tone testbench at tt moved in a way that no noise source explains. From 63.3 dB it read
+61.3 dB with the replica of section 4.6 alone, 67.4 dB with the longer R_ref alone and 55.0 dB
+with both (signoff sim of the tone testbench at tt, extracted dac_main). A change of 1.4% in the
+DAC full scale adds no noise, so one 256-cycle record cannot resolve a few dB, and the losses of
+sections 6.1 and 7.4 may have the same origin.
 
 5 Layout
 ========

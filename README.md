@@ -130,7 +130,15 @@ at tt.
 
 The sum is 1.43 + 3 x 0.27 = 2.24 %FS against 2 %FS, so the budget does not hold at the worst
 corner, whose systematic part exceeds its 1 %FS share. At tt the dc testbench reads 0.71 %FS, which
-leaves 1.47 %FS. The whole dc testbench was run at three seeds outside CI (`make dc-seeds`) on an
+leaves 1.47 %FS. The static full-scale error is small (0.07, -0.41, 0.06 and 0.26% at tt, slow_hot,
+slow_cold and fast_cold, dcerror testbench, extracted dac_main), and the rest comes from two
+causes (stork-delta design failures, sections 4.6 and 4.7). vbn recovers from the start of the
+record through the gm of the replica diode alone, with about 0.5 us at slow_hot, which costs
+0.71 %FS there at +0.5 FS. The summer's R_b also loads the 100 Ohm input source, and R_g returns
+the DC that x2 holds, which together give about 0.7 %FS of gain error at every corner. A replica
+at 16 I_u with a 90 uA amplifier tail brought slow_hot to 0.71 %FS with start-up and stability
+met, but the model bench read 57.88 dB at slow_hot against its 58 dB row, and the change was not
+kept. The whole dc testbench was run at three seeds outside CI (`make dc-seeds`) on an
 earlier design, with errors of up to 2.00 %FS, and has not been run again on the present one.
 
 ### 2.4 Model
