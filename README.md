@@ -83,7 +83,7 @@ Each row lists the worst value over the corners that it names (tt, slow_hot, slo
 
 The tone SNDR at tt rose from 42.9 dB in the previous release to 63.3 dB. The drawn array had
 coupled its cascode bias line vbc into outn alone, and a vss shield now separates them
-(doc/failures.rst section 6.3). On the same record the model reads 65.4 dB at tt, inside the 54.9
+(stork-delta design failures, section 6.3). On the same record the model reads 65.4 dB at tt, inside the 54.9
 to 65.4 dB that it spans over input phase. The same record reads 60.7 dB at slow_hot, 61.3 dB at
 fast_cold and only 38.6 dB at slow_cold, whose unshaped in-band floor is not explained yet.
 
@@ -101,7 +101,7 @@ the previous release, whose dac_main schematic is unchanged.
 The settling row is missed at slow_cold by 24 ps. Probing showed a residue of the switching charge
 on each unit's source net that holds the current 1% low until 1.12 ns. A unit cascode of half the
 width met the row at 0.969 ns but cost 6 dB of tone SNDR at tt and 0.5 dB of model SNDR at
-slow_hot, and was not kept (doc/failures.rst section 6.1).
+slow_hot, and was not kept (stork-delta design failures, section 6.1).
 
 ![Output spectrum](doc/spectrum_tone.png)
 
@@ -132,7 +132,15 @@ at tt.
 The sum is 1.43 + 3 x 0.27 = 2.24 %FS against 2 %FS, so the budget does not hold at the worst
 corner, whose systematic part exceeds its 1 %FS share. At tt the dc testbench reads 0.71 %FS, which
 leaves 1.47 %FS. On commit 0550f07 the dc testbench reads 1.29 %FS at slow_hot and +0.5 FS (signoff
-sim at slow_hot alone), so the sum is 2.10 %FS. The whole dc testbench was run at three mismatch
+sim at slow_hot alone), so the sum is 2.10 %FS. The static full-scale error is small (0.07, -0.41,
+0.06 and 0.26% at tt, slow_hot, slow_cold and fast_cold, dcerror testbench, extracted dac_main),
+and the rest comes from two causes (stork-delta design failures, sections 4.6 and 4.7). vbn
+recovers from the start of the record through the gm of the replica diode alone, with about
+0.5 us at slow_hot, which costs 0.71 %FS there at +0.5 FS. The summer's R_b also loads the
+100 Ohm input source, and R_g returns the DC that x2 holds, which together give about 0.7 %FS of
+gain error at every corner. A replica at 16 I_u with a 90 uA amplifier tail brought slow_hot to
+0.71 %FS with start-up and stability met, but the model bench read 57.88 dB at slow_hot against
+its 58 dB row, and the change was not kept. The whole dc testbench was run at three mismatch
 seeds outside CI (`make dc-seeds`, six runs at tt) on commit 0cd3d72, with the schematic
 transistors and the extracted dac_main. The errors were 1.14, 0.71 and 0.71 %FS at -0.5 FS and
 1.14, 1.14 and 1.00 %FS at +0.5 FS, with quantizer peaks of 0.69 to 0.89 FS. The same run on an
@@ -147,13 +155,13 @@ offset, a threshold search of the seven comparators, the seven unit currents and
 63.8 dB and an IM3 of 72.4, 73.4, 71.6 and 66.5 dBc at tt, slow_hot, slow_cold and fast_cold.
 The slow_hot figure meets its 58 dB row by 0.12 dB on one mismatch draw. The estimated input
 noise of 151 to 176 uV rms exceeds the 131 uV of the noise budget, mostly from the common-mode
-returns of dac_ref, and a quieter return was tried and not kept (doc/failures.rst section 7.4).
+returns of dac_ref, and a quieter return was tried and not kept (stork-delta design failures, section 7.4).
 
 The swing testbench compares the integrators' peak swing of the transistor tone record with the
 model run closed loop on the same input. x1 agrees within 6.7% at tt and 3.8% at fast_cold and
 misses by 14.8% at slow_hot and 13.3% at slow_cold, and x2 agrees within 6.0% but for 13.4% at
 fast_cold. The model's own x1 peak moves by about 9% with its jitter seed alone, and the causes
-tried so far are recorded in doc/failures.rst section 7.1.
+tried so far are recorded in stork-delta design failures, section 7.1.
 
 ### 2.5 Output encoder
 
@@ -186,7 +194,7 @@ commit 76c56c3). The model bench took 79 to 109 s
 of CPU a corner for its block simulations and about 1 s for the model. Whole-modulator transients
 run with trtol 10. A step cap of 200 ps in place of 100 ps took as long in wall time on a tone and
 two dc runs and was not kept, and a dc record settled for 24 cycles in place of 44 left the
-start-up in the quantizer peak (doc/failures.rst section 2.4).
+start-up in the quantizer peak (stork-delta design failures, section 2.4).
 
 ## 3. Setting up and running
 
