@@ -599,25 +599,21 @@ the list. The binding rows that are open are the following.
      - Result
      - Limit
      - Status
-   * - dac_settling
-     - 1.124 ns at slow_cold
-     - at most 1.1 ns
-     - four attempts; a narrower cascode met it (0.969 ns) but cost 6 dB of tone SNDR and 0.5 dB
-       of model SNDR and was not kept
    * - model_swing1
-     - 14.8% at slow_hot, 13.3% at slow_cold
+     - 17.5% at slow_cold, 16.6% at fast_cold
      - at most 10%
-     - the model's own peak moves by about 9% with the jitter seed; causes tried and ruled out
+     - the model's own peak moves by about 9% with the jitter seed, and the figure moved by 10%
+       or more with changes outside integrator 1; causes tried and ruled out
    * - model_swing2
-     - 13.4% at fast_cold
+     - 21.9% at tt, 15.9% at slow_cold
      - at most 10%
      - as model_swing1
 
-The tone record reads 38.6 dB at slow_cold, against 60.7 dB or more at the other corners, with an
-unshaped in-band floor whose cause is not found. The sndr row of the specification is held at tt,
-where it reads 63.3 dB. The input noise is over its budget at 151 to 176 uV rms, and the DC error
-budget of systematic error plus three sigma gives 2.24 %FS against 2 %FS at slow_hot. The model's
-peak SNDR at slow_hot meets its row by 0.12 dB on one mismatch draw.
+The crossed corners of slow devices with fast passives and of fast devices hot at the highest
+supply miss the quantizer range, the DAC settling, the glitch ratio and the compliance margin, as
+listed in signoff/pending. The input noise is over its budget of 131 uV rms, and the DC error
+budget of systematic error plus three sigma is over 2 %FS at slow_hot. No fix has been kept for
+these yet.
 
 10 Runs
 =======

@@ -348,7 +348,9 @@ model as built.
 After the longer ckd pulse of section 7.3 the same testbench reads x1 errors of 10.3, 28.7, 1.5
 and 17.5% and x2 errors of 7.2, 19.1, 2.4 and 3.2% at tt, slow_hot, slow_cold and fast_cold
 (commit 021ef72). The figure moved by 10% or more with a change that leaves the integrators
-alone, which is the size of the model's own spread over jitter seeds.
+alone, which is the size of the model's own spread over jitter seeds. With the common-mode sinks
+of section 8.1 as well, the CI run of commit 15c5634 reads 9.7, 1.1, 17.5 and 16.6% for x1 and
+21.9, 6.0, 15.9 and 8.6% for x2.
 
 7.2 Summer gain against the drawn ratio
 ---------------------------------------
@@ -389,7 +391,8 @@ about six more time constants of the latch to land inside it. The latch and the 
 are unchanged. On commit 021ef72 the swing testbench reads 64.7, 55.0, 54.9 and 68.2 dB at tt,
 slow_hot, slow_cold and fast_cold on the extracted array, and the model reads 62.4, 56.0, 52.9 and
 64.1 dB on the same records. The project row tone_corners holds this record to 50 dB at every
-corner.
+corner. With the common-mode sinks of section 8.1 as well, the CI run of commit 15c5634 reads
+57.5, 56.6, 51.7 and 65.2 dB, and the model 55.8, 59.3, 63.2 and 64.1 dB on the same records.
 
 7.4 Noise of the common-mode returns
 ------------------------------------

@@ -174,9 +174,10 @@ output delay of 0.5 ns.
 
 ### 2.6 Open rows and parts
 
-signoff/pending lists every row and part that is not met, each with its reason and attempts: the
-settling row at slow_cold, the two swing rows, the crossings that missed, the DC error budget, the
-tone record at slow_cold and the noise budget.
+signoff/pending lists every row and part that is not met, each with its reason and attempts. The
+binding rows among them are the two swing rows. The others are the crossed corners that miss
+(quantizer range at slow_cold_fast_rc, DAC settling and glitch at slow_cold_fast_rc, compliance
+at fast_hot_slow_rc), the DC error budget and the noise budget.
 
 ### 2.7 Run time
 
