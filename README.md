@@ -39,17 +39,16 @@ Every block is a hand-written SPICE subcircuit in circuits/. The clock, the supp
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 76c56c3, made on
+The figures below come from one run of `.ci/run` in a fresh clone of commit 15c5634, made on
 2026-12-21 with HOME unset, which ran `signoff run` on both configurations and exited 0. Later
-commits change documents, the datasheet curves and the scripts that draw them, the project's own
-pending rows, and the output sinks of ota1 and ota2, which the figures below predate (stork-delta
-crossed corners, section 4.1). Every whole-modulator row is simulated on the schematic netlists of the transistors
-with estimated wire loads, every testbench that holds dac_main simulates its extracted netlist
-(capacitance only), and the model rows come from the Python model on block parameters that the
-same run simulated. The modulator's verdict was SIGNOFF OPEN, with 24 of 27 rows met and every
-failure on the pending list, and the three planted faults were caught. dac_main's verdict was
-SIGNOFF PASS (zero DRC errors in the kit's deck, LVS match, layout fault caught). The datasheet,
-doc/datasheet.rst, gives the same figures per corner with their curves.
+commits change only documents and the project's own pending rows. Every whole-modulator row is
+simulated on the schematic netlists of the transistors with estimated wire loads, every testbench
+that holds dac_main simulates its extracted netlist (capacitance only), and the model rows come
+from the Python model on block parameters that the same run simulated. The modulator's verdict
+was SIGNOFF OPEN, with 26 of 28 rows met and every failure on the pending list, and the three
+planted faults were caught. dac_main's verdict was SIGNOFF PASS (zero DRC errors in the kit's
+deck, LVS match, layout fault caught). The datasheet gives the same figures per corner with their
+curves.
 
 ### 2.1 Rows of the specification
 
@@ -57,51 +56,58 @@ Each row lists the worst value over the corners that it names (tt, slow_hot, slo
 
 | Row | Figure | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
-| sndr | tone.sndr_db | >= 40 dB | 63.3 dB | tt | transistors, extracted dac_main |
-| power | tone.power_mw | <= 12 mW | 7.42 mW | tt | transistors, extracted dac_main |
-| dc_accuracy | dc.error_pct | <= 2 %FS | 1.43 %FS | slow_hot, +0.5 FS | transistors, extracted dac_main |
-| quantizer_range | dc.peak_fs | <= 1 FS | 0.865 FS | fast_cold, +0.5 FS | transistors, extracted dac_main |
-| startup | startup.settle_ns | <= 1000 ns | 392 ns | fast_cold | transistors, extracted dac_main |
-| glitch | glitch.charge_ratio | <= 0.333 | 0.297 | slow_cold | extracted dac_main |
-| dac_settling | settle.settle_ns | <= 1.1 ns | 1.124 ns, missed | slow_cold | extracted dac_main |
+| sndr | tone.sndr_db | >= 40 dB | 57.5 dB | tt | transistors, extracted dac_main |
+| power | tone.power_mw | <= 12 mW | 7.50 mW | tt | transistors, extracted dac_main |
+| dc_accuracy | dc.error_pct | <= 2 %FS | 1.14 %FS | slow_hot, +0.5 FS | transistors, extracted dac_main |
+| quantizer_range | dc.peak_fs | <= 1 FS | 0.868 FS | fast_cold, -0.5 FS | transistors, extracted dac_main |
+| startup | startup.settle_ns | <= 1000 ns | 455 ns | slow_hot | transistors, extracted dac_main |
+| glitch | glitch.charge_ratio | <= 0.333 | 0.277 | slow_cold | extracted dac_main |
+| dac_settling | settle.settle_ns | <= 1.1 ns | 0.987 ns | slow_hot | extracted dac_main |
 | dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.118 % | 30 seeds, tt | extracted dac_main |
 | dac_compliance | compliance.margin_mv | >= 0 mV | 339 mV | slow_cold | extracted dac_main |
-| ota1, ota2, summer stability | differential phase margin | >= 45 deg | 51.8, 52.4, 88.4 deg | slow_cold | transistors |
-| ota1, ota2, summer cm stability | common-mode phase margin | >= 45 deg | 64.5, 69.8, 97.7 deg | fast_cold | transistors |
+| ota1, ota2, summer stability | differential phase margin | >= 45 deg | 50.2, 52.4, 88.4 deg | slow_cold | transistors |
+| ota1, ota2, summer cm stability | common-mode phase margin | >= 45 deg | 67.2, 73.4, 97.8 deg | fast_cold | transistors |
 | dac_ref_stability | phase margin | >= 45 deg | 67.8 deg | slow_cold | transistors |
-| model_sndr | model.peak_sndr_db | >= 58 dB | 58.1 dB | slow_hot | model |
-| model_swing1 | swing.x1_error_pct | <= 10 % | 14.8 %, missed | slow_hot | model against transistors |
-| model_swing2 | swing.x2_error_pct | <= 10 % | 13.4 %, missed | fast_cold | model against transistors |
-| model_im3 (stretch) | model.im3_dbc | >= 65 dBc | 66.5 dBc | fast_cold | model |
-| model_sndr_stretch (stretch) | model.peak_sndr_db | >= 62 dB | 58.1 dB, missed | slow_hot | model |
+| model_sndr | model.peak_sndr_db | >= 58 dB | 58.3 dB | slow_hot | model |
+| model_swing1 | swing.x1_error_pct | <= 10 % | 17.5 %, missed | slow_cold | model against transistors |
+| model_swing2 | swing.x2_error_pct | <= 10 % | 21.9 %, missed | tt | model against transistors |
+| model_im3 (stretch) | model.im3_dbc | >= 65 dBc | 74.9 dBc, none at fast_cold | slow_hot | model |
+| model_sndr_stretch (stretch) | model.peak_sndr_db | >= 62 dB | 58.3 dB, missed, none at fast_cold | slow_hot | model |
 | logic_bench | encoder.failures | 0 | 0 | RTL, Icarus | logic |
 | logic_reset | encoder.unknown_outputs | 0 | 0 | RTL, Icarus | logic |
 | flow_setup, flow_hold | flow.*_slack_ns | >= 0 ns | 1.134, 0.124 ns | slow, fast | routed encoder |
 | flow_violations | flow.violations | 0 | 0 | | routed encoder |
-| dc_mismatch_pos, _neg (project rows) | dcerror.error_*_pct | sigma <= 0.333 %FS | 0.247, 0.273 %FS | 30 seeds, tt | transistors |
+| dc_mismatch_pos, _neg (project rows) | dcerror.error_*_pct | sigma <= 0.333 %FS | 0.252, 0.260 %FS | 30 seeds, tt | transistors |
 | dac_ref_slow_start (project row) | startup_slow.ref_error_pct | <= 2 % | 0.16 % | fast_cold | transistors |
+| tone_corners (project row) | swing.sndr_db | >= 50 dB | 51.7 dB | slow_cold | transistors, extracted dac_main |
 
-The tone SNDR at tt rose from 42.9 dB in the previous release to 63.3 dB. The drawn array had
-coupled its cascode bias line vbc into outn alone, and a vss shield now separates them
-(stork-delta design failures, section 6.3). On the same record the model reads 65.4 dB at tt, inside the 54.9
-to 65.4 dB that it spans over input phase. The same record reads 60.7 dB at slow_hot, 61.3 dB at
-fast_cold and only 38.6 dB at slow_cold, whose unshaped in-band floor is not explained yet.
+The model bench stopped at fast_cold on a singular-matrix note in its static testbench, so the
+two stretch rows and the model's parameters are missing there (model_fast_cold in
+signoff/pending).
+
+The tone record reads 57.5, 56.6, 51.7 and 65.2 dB at tt, slow_hot, slow_cold and fast_cold (swing
+testbench), and the model run closed loop on the same records reads 55.8, 59.3, 63.2 and 64.1 dB.
+A single 256-cycle record moves by several dB with small changes in the loop, so these figures
+are one draw each. The slow_cold record had read 38.6 dB while a decision that the latch made late
+could be cut off at the end of a short ckd pulse. The pulse now lasts until shortly before the
+latch resets (stork-delta design failures, section 7.3).
 
 The four rows of the main DAC are given on the extracted array and, for comparison, on its
-schematic without wire loads (`signoff sim ... --schematic`). The schematic figures are those of
-the previous release, whose dac_main schematic is unchanged.
+schematic without wire loads (`signoff sim ... --schematic`).
 
 | Row | Figure | Limit | Extracted, worst at | Schematic, worst at |
 |---|---|---|---|---|
-| glitch | glitch.charge_ratio | <= 0.333 | 0.297 (slow_cold) | 0.319 (fast_cold) |
-| dac_settling | settle.settle_ns | <= 1.1 ns | 1.124 ns (slow_cold), missed | 1.031 ns (slow_hot) |
+| glitch | glitch.charge_ratio | <= 0.333 | 0.277 (slow_cold) | 0.324 (fast_cold) |
+| dac_settling | settle.settle_ns | <= 1.1 ns | 0.987 ns (slow_hot) | 0.977 ns (slow_hot) |
 | dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.118 % (30 seeds, tt) | 0.110 % (30 seeds, tt) |
 | dac_compliance | compliance.margin_mv | >= 0 mV | 339 mV (slow_cold) | 339 mV (slow_cold) |
 
-The settling row is missed at slow_cold by 24 ps. Probing showed a residue of the switching charge
-on each unit's source net that holds the current 1% low until 1.12 ns. A unit cascode of half the
-width met the row at 0.969 ns but cost 6 dB of tone SNDR at tt and 0.5 dB of model SNDR at
-slow_hot, and was not kept (stork-delta design failures, section 6.1).
+The schematic figures of glitch and settling come from `signoff sim` of the two testbenches with
+`--schematic` on commit 021ef72, whose circuits match the CI run's but for ota1 and ota2, which
+these testbenches do not hold. The mismatch and compliance figures are those of the previous
+release. The settling row, missed at slow_cold by 24 ps before, is met at every corner since the
+falling edge of the longer ckd pulse left the settling window and was made slow (stork-delta
+design failures, section 6.1).
 
 ![Output spectrum](doc/spectrum_tone.png)
 
@@ -120,19 +126,20 @@ its far side, and carry 9.87 and 9.89 fF to vss and 0.01 and 0.02 fF to vbc (ext
 
 The DC accuracy row (2 %FS) is budgeted as 1 %FS of systematic error over the corners and 1 %FS
 for three sigma of mismatch at tt. The systematic part is the worst error of the dc testbench,
-1.43 %FS at slow_hot and +0.5 FS. The mismatch part comes from the dcerror testbench (integrator
+1.14 %FS at slow_hot and +0.5 FS. The mismatch part comes from the dcerror testbench (integrator
 1's own network, ota1 with a resistive feedback, dac_ref and dac_main at static codes), 30 seeds
 at tt.
 
 | Part | Sigma | Source |
 |---|---|---|
-| Static error at +0.5 FS, all parts | 0.247 %FS (project row dc_mismatch_pos, at most 0.333) | dcerror, 30 seeds |
-| Static error at -0.5 FS, all parts | 0.273 %FS (project row dc_mismatch_neg, at most 0.333) | dcerror, 30 seeds |
+| Static error at +0.5 FS, all parts | 0.252 %FS (project row dc_mismatch_pos, at most 0.333) | dcerror, 30 seeds |
+| Static error at -0.5 FS, all parts | 0.260 %FS (project row dc_mismatch_neg, at most 0.333) | dcerror, 30 seeds |
 
-The sum is 1.43 + 3 x 0.27 = 2.24 %FS against 2 %FS, so the budget does not hold at the worst
-corner, whose systematic part exceeds its 1 %FS share. At tt the dc testbench reads 0.71 %FS, which
-leaves 1.47 %FS. On commit 0550f07 the dc testbench reads 1.29 %FS at slow_hot and +0.5 FS (signoff
-sim at slow_hot alone), so the sum is 2.10 %FS. The static full-scale error is small (0.07, -0.41,
+The sum is 1.14 + 3 x 0.26 = 1.92 %FS against 2 %FS, so the budget holds in total, but the
+systematic part exceeds its 1 %FS share at slow_hot and the row stays open in signoff/pending. At
+tt the dc testbench reads 0.71 %FS, which leaves 1.29 %FS. The figure moves in steps of 1/7 %FS
+and by one or two steps with changes elsewhere in the loop: the same testbench read 1.43 %FS on
+commit 76c56c3 and 1.29 %FS on commit 0550f07 (signoff sim at slow_hot alone). The static full-scale error is small (0.07, -0.41,
 0.06 and 0.26% at tt, slow_hot, slow_cold and fast_cold, dcerror testbench, extracted dac_main),
 and the rest comes from two causes (stork-delta design failures, sections 4.6 and 4.7). vbn
 recovers from the start of the record through the gm of the replica diode alone, with about
@@ -151,17 +158,20 @@ earlier design and the dac_main schematic had read up to 2.00 %FS.
 The model bench simulates at each corner the AC of both OTAs in their integrators, the integrator
 steps, the summer's AC, the DAC current centroid after clk, dac_ref with dac_main at DC, ota1's
 offset, a threshold search of the seven comparators, the seven unit currents and the input noise
-(.noise, an estimate), and runs the model on them. It reads a peak SNDR of 61.4, 58.1, 58.7 and
-63.8 dB and an IM3 of 72.4, 73.4, 71.6 and 66.5 dBc at tt, slow_hot, slow_cold and fast_cold.
-The slow_hot figure meets its 58 dB row by 0.12 dB on one mismatch draw. The estimated input
-noise of 151 to 176 uV rms exceeds the 131 uV of the noise budget, mostly from the common-mode
-returns of dac_ref, and a quieter return was tried and not kept (stork-delta design failures, section 7.4).
+(.noise, an estimate), and runs the model on them. It reads a peak SNDR of 61.2, 58.3 and 60.1 dB
+and an IM3 of 78.0, 74.9 and 77.7 dBc at tt, slow_hot and slow_cold. At fast_cold its static
+testbench logged a singular matrix during gmin stepping, which the bench counts as a failed
+simulation, so it printed no figure there (model_fast_cold in signoff/pending). The slow_hot
+figure meets its 58 dB row by 0.3 dB on one mismatch draw. The estimated input noise of 151 to
+176 uV rms exceeds the 131 uV of the noise budget, mostly from the common-mode returns of dac_ref,
+and a quieter return was tried and not kept (stork-delta design failures, section 7.4).
 
 The swing testbench compares the integrators' peak swing of the transistor tone record with the
-model run closed loop on the same input. x1 agrees within 6.7% at tt and 3.8% at fast_cold and
-misses by 14.8% at slow_hot and 13.3% at slow_cold, and x2 agrees within 6.0% but for 13.4% at
-fast_cold. The model's own x1 peak moves by about 9% with its jitter seed alone, and the causes
-tried so far are recorded in stork-delta design failures, section 7.1.
+model run closed loop on the same input. x1 agrees within 9.7% at tt and 1.1% at slow_hot and
+misses by 17.5% at slow_cold and 16.6% at fast_cold, and x2 agrees within 8.6% at slow_hot and
+fast_cold but misses by 21.9% at tt and 15.9% at slow_cold. The figures moved by 10% or more with
+each change to the loop in this release, and the model's own x1 peak moves by about 9% with its
+jitter seed alone. The causes tried so far are recorded in stork-delta design failures, section 7.1.
 
 ### 2.5 Output encoder
 
@@ -181,21 +191,19 @@ at fast_hot_slow_rc), the DC error budget and the noise budget.
 
 ### 2.7 Run time
 
-.ci/run took 1889 s of wall time on 8 cores. Its runs used 11232 s of CPU in all: 10832 s for the
-modulator's sign-off (including the reruns of three planted faults), 321 s for the drawn array's,
-33 s for the build and 46 s for the tests. Spread over two cores that projects to 94 minutes,
-within the 100-minute aim. A second run of `.ci/run` in a fresh clone of commit 0758522, whose
-changes after 76c56c3 are documents and plotting scripts only, gave the same verdicts and row
-figures in 1859 s of wall time and 11872 s of CPU, which projects to 99 minutes. The margin to the
-aim is therefore small, and the CPU of the same runs varies by about 6% from one run to the next. A whole-modulator transient of 300 cycles took 586 to 675 s of CPU in
-the swing testbench of that run, with about as many runs as cores, so these are upper figures for
-a run alone on one core. The tone testbench alone on an idle machine took 571 s of CPU (569 s user)
-and 9.5 minutes of wall time, with the same 63.31 dB (`signoff sim` of the tone testbench on
-commit 76c56c3). The model bench took 79 to 109 s
-of CPU a corner for its block simulations and about 1 s for the model. Whole-modulator transients
-run with trtol 10. A step cap of 200 ps in place of 100 ps took as long in wall time on a tone and
-two dc runs and was not kept, and a dc record settled for 24 cycles in place of 44 left the
-start-up in the quantizer peak (stork-delta design failures, section 2.4).
+.ci/run took 2358 s of wall time on 8 cores. Its runs used 13102 s of CPU in all: 12659 s for the
+modulator's sign-off (including the reruns of three planted faults), 353 s for the drawn array's,
+39 s for the build and 51 s for the tests. Spread over two cores that projects to 109 minutes,
+within the 120-minute limit but over the 100-minute aim, and ci_time stands in signoff/pending.
+The previous release measured 11232 s (94 minutes). A whole-modulator transient of 300 cycles took
+677 to 909 s of CPU in the swing testbench of this run, with about as many runs as cores, against
+497 to 583 s before. The slow falling edge of the longer ckd pulse accounts for the increase:
+the swing testbench on commit 021ef72, which changed only the clock tree, took 694 to 873 s a tone
+run. The model bench took 78 to 95 s of CPU a corner for its block simulations and about 1 s for
+the model. Whole-modulator transients run with trtol 10. A step cap of 200 ps in place of 100 ps
+took as long in wall time on a tone and two dc runs and was not kept, and a dc record settled for
+24 cycles in place of 44 left the start-up in the quantizer peak (stork-delta design failures,
+section 2.4).
 
 ## 3. Setting up and running
 
@@ -205,7 +213,7 @@ Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means 
 is on the pending list in signoff/pending.
 
 ```
-make tone     # installs requirements.txt, builds the array, runs the tone bench at tt (about 12 minutes)
+make tone     # installs requirements.txt, builds the array, runs the tone bench at tt (about 14 minutes)
 make test     # installs requirements.txt, runs the measurement, model and logic tests
 ```
 
