@@ -166,21 +166,21 @@ the specification's.
    * - In-band SNDR, 10 MHz
      - -6 dBFS at 2.5 MHz, 256 cycles after 44, tt
      -
-     - 63.3
+     - 57.5
      -
      - dB
      - tone (at least 40), extracted dac_main
    * - In-band SNDR, same record
      - slow_hot, slow_cold, fast_cold
-     - 38.6
+     - 51.7
      -
-     - 61.3
+     - 65.2
      - dB
-     - swing, extracted dac_main (38.6 at slow_cold, section 9)
+     - swing (project row tone_corners, at least 50), extracted dac_main
    * - Total power
      - tt, 1.2 V, 27 C, during the tone record
      -
-     - 7.42
+     - 7.50
      -
      - mW
      - tone (at most 12), extracted dac_main
@@ -188,44 +188,44 @@ the specification's.
      - DC input of +-0.5 FS, 200 cycles after 44
      - 0.43
      -
-     - 1.43
+     - 1.14
      - %FS
      - dc (at most 2), worst at slow_hot and +0.5 FS
    * - Peak quantizer input
      - same records, at the decision instants
-     - 0.69
+     - 0.67
      -
-     - 0.86
+     - 0.87
      - FS_q
-     - dc (at most 1), worst at fast_cold and +0.5 FS
+     - dc (at most 1), worst at fast_cold and -0.5 FS
    * - Start-up time
      - input at vcm, 100 ns supply ramp
-     - 354
+     - 340
      -
-     - 392
+     - 455
      - ns
      - startup (at most 1000)
    * - Static DC error sigma
      - +0.5 FS and -0.5 FS, 30 seeds at tt
      -
      -
-     - 0.27
+     - 0.26
      - %FS
      - dcerror (project rows, at most 0.333), schematic
    * - Glitch charge ratio
      - worst code step, cancellation driven over tied off
-     - 0.065
+     - 0.080
      -
-     - 0.297
+     - 0.277
      -
      - glitch (at most 1/3), extracted dac_main
    * - DAC settling to 1%
      - full-scale step, from the clk edge
-     - 0.43
-     - 0.67
-     - 1.124
+     - 0.42
+     - 0.65
+     - 0.99
      - ns
-     - settle (at most 1.1), extracted dac_main, missed at slow_cold
+     - settle (at most 1.1), extracted dac_main
    * - DAC unit-current sigma
      - 30 seeds at tt, untrimmed
      -
@@ -242,16 +242,16 @@ the specification's.
      - compliance (at least 0), extracted dac_main
    * - Phase margin, differential loops
      - ota1, ota2, summer
-     - 51.8
+     - 50.2
      -
-     - 94.6
+     - 94.7
      - deg
      - stability (at least 45), worst ota1 at slow_cold
    * - Phase margin, common-mode loops
      - ota1, ota2, summer
-     - 64.5
+     - 67.2
      -
-     - 108.5
+     - 108.6
      - deg
      - stability (at least 45), worst ota1 at fast_cold
    * - Phase margin, DAC reference loop
@@ -277,18 +277,18 @@ the specification's.
      - model, .noise estimate (budget 131)
    * - Model peak SNDR, 10 MHz
      - each corner's block parameters, 16384 samples
-     - 58.1
-     - 61.4
-     - 63.8
+     - 58.3
+     - 61.2
+     - 61.2
      - dB
-     - model (at least 58 at slow_hot; stretch 62)
+     - model (at least 58 at slow_hot; stretch 62), no figure at fast_cold
    * - Model IM3
      - two tones near 4 MHz at -7 dBFS each
-     - 66.5
-     - 72.4
-     - 73.4
+     - 74.9
+     - 78.0
+     - 78.0
      - dBc
-     - model (stretch, at least 65)
+     - model (stretch, at least 65), no figure at fast_cold
 
 The output spectrum of the tone record at tt is shown in section 8 beside the model's closed loop on
 the same input. The noise of a clocked circuit cannot be simulated in ngspice's transient, whose
@@ -305,7 +305,8 @@ of clock jitter as a charge error at each DAC edge, and the input noise from .no
 noise (an estimate). Its parameters come from block simulations that the model testbench runs at
 the same corner. The thresholds, unit currents, DAC full scale and offset are one mismatch draw at
 a fixed seed, and the other simulations are nominal. The following table gives the parameters of
-the sign-off run.
+the sign-off run. At fast_cold the bench stopped on a singular-matrix note in its static
+testbench and gave no parameter (model_fast_cold in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -316,95 +317,96 @@ the sign-off run.
      - slow_cold
      - fast_cold
    * - ota1 DC gain (V/V)
-     - 543
-     - 233
-     - 387
-     - 1658
+     - 551
+     - 241
+     - 432
+     - none
    * - ota1 unity-gain frequency (GHz)
-     - 1.51
-     - 1.08
-     - 1.19
-     - 1.96
+     - 1.54
+     - 1.10
+     - 1.22
+     - none
    * - ota2 DC gain (V/V)
-     - 528
-     - 239
-     - 404
-     - 1278
+     - 536
+     - 246
+     - 431
+     - none
    * - ota2 unity-gain frequency (GHz)
-     - 1.04
-     - 0.70
-     - 0.88
-     - 1.42
+     - 1.11
+     - 0.74
+     - 0.94
+     - none
    * - R_in C1 (ns)
-     - 2.657
-     - 3.282
-     - 3.205
-     - 2.136
+     - 2.656
+     - 3.280
+     - 3.197
+     - none
    * - R_12 C2 (ns)
      - 4.713
-     - 5.823
-     - 5.657
-     - 3.785
+     - 5.821
+     - 5.653
+     - none
    * - Summer gain over its design ratio
      - 0.991
      - 0.942
      - 1.029
-     - 1.020
+     - none
    * - Summer bandwidth (MHz)
      - 603
      - 540
      - 599
-     - 662
+     - none
    * - Loop delay alpha (Ts)
-     - 0.139
-     - 0.226
-     - 0.238
-     - 0.088
+     - 0.137
+     - 0.223
+     - 0.233
+     - none
    * - DAC full scale over V_FS/R_in
      - 0.993
      - 0.990
-     - 0.995
      - 0.994
+     - none
    * - ota1 input offset (uV)
-     - 131
-     - 219
-     - 116
-     - 87
+     - 132
+     - 220
+     - 121
+     - none
    * - Comparator 7 threshold (FS_q, ideal 0.857)
-     - 0.936
-     - 0.911
-     - 0.976
-     - 1.011
+     - 0.873
+     - 0.891
+     - 0.881
+     - none
    * - Comparator 1 threshold (FS_q, ideal -0.857)
-     - -0.921
-     - -0.906
-     - -0.936
-     - -0.983
+     - -0.798
+     - -0.818
+     - -0.811
+     - none
    * - Unit currents, largest deviation (%)
      - 0.22
      - 0.24
      - 0.32
-     - 0.26
+     - none
    * - Noise density (nV/sqrt(Hz), estimate)
      - 47.9
      - 55.6
      - 47.2
-     - 41.6
+     - none
    * - Peak SNDR (dB)
-     - 61.4
-     - 58.1
-     - 58.7
-     - 63.8
+     - 61.2
+     - 58.3
+     - 60.1
+     - none
    * - IM3 (dBc)
-     - 72.4
-     - 73.4
-     - 71.6
-     - 66.5
+     - 78.0
+     - 74.9
+     - 77.7
+     - none
 
-On the transistor tone record at tt the model, run closed loop on the same input, reads 65.4 dB
-against the transistors' 63.3 dB, and 54.9 to 65.4 dB over eight input phases. The peak swing of
-each integrator over the 256 judged cycles is compared in the following table (swing testbench).
-The row allows 10%, and three of the eight comparisons miss it (section 9).
+On the transistor tone records the model, run closed loop on the same input, reads 55.8, 59.3,
+63.2 and 64.1 dB against the transistors' 57.5, 56.6, 51.7 and 65.2 dB at tt, slow_hot, slow_cold
+and fast_cold (swing testbench). The peak swing of each integrator over the 256 judged cycles is
+compared in the following table. The row allows 10%, and four of the eight comparisons miss it
+(section 9).
 
 .. list-table::
    :header-rows: 1
@@ -417,33 +419,33 @@ The row allows 10%, and three of the eight comparisons miss it (section 9).
      - x2 model (V)
      - Error (%)
    * - tt
+     - 0.160
+     - 0.144
+     - 9.7
      - 0.154
-     - 0.143
-     - 6.7
-     - 0.128
-     - 0.121
-     - 5.9
-   * - slow_hot
-     - 0.132
-     - 0.113
-     - 14.8
-     - 0.125
-     - 0.122
-     - 2.4
-   * - slow_cold
-     - 0.142
-     - 0.123
-     - 13.3
-     - 0.106
-     - 0.113
-     - 6.0
-   * - fast_cold
-     - 0.197
-     - 0.189
-     - 3.8
-     - 0.139
      - 0.120
-     - 13.4
+     - 21.9
+   * - slow_hot
+     - 0.126
+     - 0.127
+     - 1.1
+     - 0.130
+     - 0.122
+     - 6.0
+   * - slow_cold
+     - 0.141
+     - 0.116
+     - 17.5
+     - 0.116
+     - 0.097
+     - 15.9
+   * - fast_cold
+     - 0.244
+     - 0.203
+     - 16.6
+     - 0.151
+     - 0.138
+     - 8.6
 
 6 Digital output timing
 =======================
@@ -570,10 +572,11 @@ same input.
 .. image:: spectrum_tone.png
    :alt: Output spectrum of the tone record, transistors and model
 
-The model's SNDR against input level uses each corner's own block parameters.
+The model's SNDR against input level uses each corner's own block parameters. fast_cold is
+missing, because its model bench gave no parameters.
 
 .. image:: model_sweep.png
-   :alt: Model SNDR against input level at the four corners
+   :alt: Model SNDR against input level at tt, slow_hot and slow_cold
 
 The extracted DAC's current after the clk edge on a full-scale step is shown at every corner.
 
@@ -619,9 +622,9 @@ these yet.
 =======
 
 Every figure of sections 4 to 8 comes from one run of the project's CI in a fresh clone of
-commit 76c56c3 on 2026-12-21, which ran `signoff run` on signoff/stork_delta.toml (verdict SIGNOFF
-OPEN, 24 of 27 rows met, every failure on the pending list, three planted faults caught) and on
-signoff/dac_main.toml (SIGNOFF PASS). The arrival times of t come from `make tarrival` on the same
-circuits. The model figures are from the Python model on the block parameters of that run, the
+commit 15c5634 on 2026-12-21, which ran `signoff run` on signoff/stork_delta.toml (verdict SIGNOFF
+OPEN, 26 of 28 rows met, every failure on the pending list, three planted faults caught) and on
+signoff/dac_main.toml (SIGNOFF PASS). The arrival times of t come from `make tarrival` on commit
+021ef72, whose comparator, ladder, bias and clock tree are those of the CI run. The model figures are from the Python model on the block parameters of that run, the
 whole-modulator figures from the schematic netlists with estimated wire loads, and every figure of
 a testbench that holds dac_main from its extracted netlist.

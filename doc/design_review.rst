@@ -129,10 +129,10 @@ with what the design now does about each, under labels P1 to P4.
        (0.13, 0.18 and 0.27 Ts at fast_cold, tt and the slow corners, from the DAC current
        centroid of the settle bench plus the summer's delay). The ideal loop is swept over that
        spread. It reads 1.01 FS_q at the fast_cold pair itself, where the transistors read 0.874,
-       and 0.95 for slow transistors with fast passives. The crossing runs on the transistors
-       are listed as open.
+       and 0.95 for slow transistors with fast passives.
      - delay_ns of the settle bench, model/loop.py sweep, dc bench at every corner; the crossing
-       runs are pending
+       runs (stork-delta crossed corners) read up to 1.457 FS at slow_cold_fast_rc, which stands
+       in signoff/pending
    * - P2
      - The compliance bench swept down from vcm, so a stack already out of saturation at vcm still
        read a positive margin.

@@ -139,7 +139,8 @@ The sum is 1.14 + 3 x 0.26 = 1.92 %FS against 2 %FS, so the budget holds in tota
 systematic part exceeds its 1 %FS share at slow_hot and the row stays open in signoff/pending. At
 tt the dc testbench reads 0.71 %FS, which leaves 1.29 %FS. The figure moves in steps of 1/7 %FS
 and by one or two steps with changes elsewhere in the loop: the same testbench read 1.43 %FS on
-commit 76c56c3 and 1.29 %FS on commit 0550f07 (signoff sim at slow_hot alone). The static full-scale error is small (0.07, -0.41,
+commit 76c56c3 and 1.29 %FS on commit 0550f07 (signoff sim at slow_hot alone).
+The static full-scale error is small (0.07, -0.41,
 0.06 and 0.26% at tt, slow_hot, slow_cold and fast_cold, dcerror testbench, extracted dac_main),
 and the rest comes from two causes (stork-delta design failures, sections 4.6 and 4.7). vbn
 recovers from the start of the record through the gm of the replica diode alone, with about
