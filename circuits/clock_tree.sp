@@ -68,7 +68,7 @@ xmgp2   ckdn   wd7    vdd    vdd   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.
 * the pulse. With a fast fall the current left its 1% band again at 1.16 ns at
 * slow_cold.
 xm3n    ckd    ckdn   vss    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ weak on purpose, see above
-xm3p    ckd    ckdn   vdd    vdd   sg13_lv_pmos w=24u l=0.13u ng=1 as=6.96p ad=6.96p ps=48.6u pd=48.6u     $ twice the NMOS
+xm3p    ckd    ckdn   vdd    vdd   sg13_lv_pmos w=24u l=0.13u ng=1 as=6.96p ad=6.96p ps=48.6u pd=48.6u     $ fast rise, FO3 into 7 retiming stages and wire, 90 fF
 
 * wire loads
 cwn     nclk   vss    2f                                                                                   $ wire estimate
