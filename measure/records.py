@@ -75,6 +75,12 @@ def rising_crossings(time, wave, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def last_failure(time, failing):
+    """Time of the last failing sample, or the record start if none fails."""
+    index = np.nonzero(failing)[0]
+    return time[index[-1]] if len(index) else time[0]
+
+
 def sample(time, wave, instants):
     """Values of wave at the given instants; each must lie inside the record."""
     instants = np.asarray(instants, dtype=float)

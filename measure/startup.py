@@ -12,7 +12,8 @@ import sys
 import numpy as np
 
 from measure.modulator import decisions
-from measure.records import MeasurementError, figure, read_wrdata, rising_crossings, run_folder
+from measure.records import (MeasurementError, figure, last_failure, read_wrdata, rising_crossings,
+                             run_folder)
 
 RECORD_FILE = "startup.txt"
 VECTORS = ["clk", "ck", "outp", "outn", "x1p", "x1n", "x2p", "x2n", "vcm",
@@ -22,12 +23,6 @@ REF_TOLERANCE = 0.02
 WINDOW = 16
 MEAN_LIMIT = 2.0 / 7.0
 TAIL = 100e-9
-
-
-def last_failure(time, failing):
-    """Time of the last failing sample, or the record start if none fails."""
-    index = np.nonzero(failing)[0]
-    return time[index[-1]] if len(index) else time[0]
 
 
 def settle_times(time, waves):
