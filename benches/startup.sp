@@ -42,7 +42,7 @@ ct6 t6 0 10f
 
 .save v(clk) v(xdut.ck) v(xdut.outp) v(xdut.outn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .save v(vcm) v(xdut.xref.x) v(vrefp) v(vrefn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-.tran 10p 600n 0 100p uic
+.tran 10p 1.1u 0 100p uic
 
 .control
 run

@@ -10,41 +10,78 @@ xcore vrefp vrefn vg1p vg1n vgsp vgsn vbn vbc vbnf vbcf vbtail vdd vss x x dac_r
 * testbench can open the loop between x and the gate.
 .subckt dac_ref_core vrefp vrefn vg1p vg1n vgsp vgsn vbn vbc vbnf vbcf vbtail vdd vss x sense
 
-* Fast unit current in sixths of I_u. The vbnf feed and both fast
-* common-mode returns follow it, so I_uf = nfast * I_u / 6.
+* Fast unit current in sixths of I_u. The fast units sit on vbn at the dac_main
+* density, so their width sets I_uf = nfast * I_u / 6 and the fast common-mode
+* returns below must follow it.
 .param nfast = 2
 
 * ==============================================================================
-* V-to-I loop
+* V-to-I loop on the NMOS replica
 * ==============================================================================
 
-* R_ref carries I_ref = 8 I_u into vrefn, so that pin must sink 56.5 uA. It is
-* 1.2% above 3.5 kOhm, which centres the static full-scale error over the
-* corners with the 100 Ohm input source in series with R_in.
-xrref   x      vrefn  vss  rppd w=4u l=54.36u b=0                                              $ 3.54 kOhm with its contact heads; 217 um2 for 0.1% sigma
+* The amplifier drives the array gates itself, so vbn settles with the loop
+* and not with the gm of a diode on 100 pF of gates. The replica sinks
+* I_ref = 4 I_u from vrefp through R_ref, and the loop holds x at vrefn.
+xrref1  vrefp  xr     vss  rppd w=4u l=54.36u b=0                                              $ 3.54 kOhm with its contact heads, two for 7.08 kOhm
+xrref2  xr     x      vss  rppd w=4u l=54.36u b=0
+xcref   x      vbc    sref vss  sg13_lv_nmos w=16u l=0.5u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u         $ four dac_main cascodes
+xsref   sref   vbn    vss  vss  sg13_lv_nmos w=64u l=36u ng=16 as=18.56p ad=18.56p ps=128.58u pd=128.58u $ four dac_main units at their density, fingers so the width error divides by 64 um
 
-* amplifier, x on the diode side
-xa1     amir   sense  atail vss  sg13_lv_nmos w=40u l=10u ng=4 as=11.6p ad=11.6p ps=80.58u pd=80.58u  $ 400 um2 for 0.2 mV sigma; 7.5 uA a square keeps vgs up for the headroom at ss, 125 C
-xa2     vgr    vrefp  atail vss  sg13_lv_nmos w=40u l=10u ng=4 as=11.6p ad=11.6p ps=80.58u pd=80.58u
-xa3     amir   amir   vdd   vdd  sg13_lv_pmos w=84u l=3u ng=14 as=24.36p ad=24.36p ps=168.58u pd=168.58u $ 1.07 uA a square, the mirror's density at ss, 125 C, so amir rests at vgr; 252 um2 for 0.14 mV
-xa4     vgr    amir   vdd   vdd  sg13_lv_pmos w=84u l=3u ng=14 as=24.36p ad=24.36p ps=168.58u pd=168.58u
-xatail  atail  vbtail vss   vss  sg13_lv_nmos w=2u l=1u ng=1 m=6 as=0.58p ad=0.58p ps=4.58u pd=4.58u   $ six vbn units; 60 uA slews the 23 pF of mirror gates on vgr at 2.6 V/us
+* ==============================================================================
+* Amplifier, folded cascode
+* ==============================================================================
+
+* Its output sits below the input common mode at vrefn. The pair's gm stays at
+* 0.3 to 0.5 mS, so that the crossing stays well below the zero that the
+* replica's gate-drain charge puts at 3 to 8 MHz, and the booster slews.
+xatail  atail  vbtail vss   vss  sg13_lv_nmos w=6u l=1u ng=3 as=1.74p ad=1.74p ps=12.58u pd=12.58u         $ three bias units, 30 uA
+xa1     f1     sense  atail vss  sg13_lv_nmos w=200u l=2u ng=20 as=58p ad=58p ps=400.58u pd=400.58u       $ 400 um2 for 0.2 mV sigma; weak inversion keeps atail above 0.25 V at ss, -40 C
+xa2     f2     vrefn  atail vss  sg13_lv_nmos w=200u l=2u ng=20 as=58p ad=58p ps=400.58u pd=400.58u
+xps1    f1     vbps   vdd   vdd  sg13_lv_pmos w=96u l=4u ng=8 as=27.84p ad=27.84p ps=192.58u pd=192.58u   $ 40 uA; 384 um2 for 0.2 mV at the input
+xps2    f2     vbps   vdd   vdd  sg13_lv_pmos w=96u l=4u ng=8 as=27.84p ad=27.84p ps=192.58u pd=192.58u
+xpc1    m1     vpc    f1    vdd  sg13_lv_pmos w=48u l=1u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+xpc2    vbna   vpc    f2    vdd  sg13_lv_pmos w=48u l=1u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+xnc1    m1     vnc    s1    vss  sg13_lv_nmos w=32u l=1u ng=4 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+xnm1    s1     m1     vss   vss  sg13_lv_nmos w=20u l=8u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u        $ m1 near vbna, so both sides see the same drain voltages
+xnc2    vbna   vnc    s2    vss  sg13_lv_nmos w=32u l=1u ng=4 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+xnm2    s2     m1     vss   vss  sg13_lv_nmos w=20u l=8u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+
+* source and cascode bias
+xnb1    vbps   vbtail vss   vss  sg13_lv_nmos w=8u l=1u ng=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u        $ 40 uA, so vbps follows the ramp
+xpbs    vbps   vbps   vdd   vdd  sg13_lv_pmos w=96u l=4u ng=8 as=27.84p ad=27.84p ps=192.58u pd=192.58u
+xnb2    vpc    vbtail vss   vss  sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xpbpc   vpc    vpc    vdd   vdd  sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u         $ leaves 0.2 to 0.35 V on xps1 and xps2
+xpbnc   vnc    vbps   vdd   vdd  sg13_lv_pmos w=24u l=4u ng=2 as=6.96p ad=6.96p ps=48.58u pd=48.58u
+xnbnc   vnc    vnc    vss   vss  sg13_lv_nmos w=1u l=1.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ leaves 0.2 to 0.3 V on xnm1 and xnm2
+
+* The fast array and the PMOS slice hang on the amplifier side of R_out,
+* which puts a pole near 10 MHz in front of the replica and keeps the gain
+* margin near 9 dB.
+xrout   vbna   vbn    vss  rppd w=1u l=3.6u b=0                                               $ 1 kOhm
+
+* ==============================================================================
+* Start-up booster
+* ==============================================================================
+
+* While x sits more than about 40 to 60 mV above vrefn, xb2 carries less than
+* the sink xbs and xbp pulls vbna up. At balance xb2 carries about twice
+* the sink and q rests near vdd, so xbp leaks at most 1 nA into vbna.
+xbt     btail  vbtail vss   vss  sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u         $ two bias units, 20 uA
+xb1     vdd    sense  btail vss  sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xb2     pb     vrefn  btail vss  sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xbd     pb     pb     vdd   vdd  sg13_lv_pmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xbo     q      pb     vdd   vdd  sg13_lv_pmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xbs     q      vbtail vss   vss  sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u         $ 3.2 to 3.8 uA
+xbp     vbna   q      vdd   vdd  sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u         $ slews the gates at about 2 V/us at slow_hot
 
 * ==============================================================================
 * PMOS mirror, unit finger I_u/6 = 1.19 uA (w 4u, l 4u)
 * ==============================================================================
 
-* Every leg is one multi-finger device, so the kit's width error divides by its
-* whole width. Copies made with m would share one draw of 0.1% for 4 um.
-xpref   x      vgr    vdd   vdd  sg13_lv_pmos w=192u l=4u ng=48 as=55.68p ad=55.68p ps=384.58u pd=384.58u $ gm/ID 11, vsd 0.33 V at 1.08 V; 768 um2 and l 4u for 0.1%
-xpbn    pbn    vgr    vdd   vdd  sg13_lv_pmos w=96u l=4u ng=24 as=27.84p ad=27.84p ps=192.58u pd=192.58u $ 4 I_u to charge the array gates at start-up
-
-* Two 3.5 kOhm segments drop 0.2 V at 4 I_u, so xpbn's drain sits near x and
-* both mirror legs see about the same vsd at every corner.
-xrdbn1  pbn    pbnm   vss  rppd w=1u l=13.35u b=0
-xrdbn2  pbnm   vbnr   vss  rppd w=1u l=13.35u b=0
-xpbc    vbcr   vgr    vdd   vdd  sg13_lv_pmos w=12u l=4u ng=3 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xpbnf   vbnfr  vgr    vdd   vdd  sg13_lv_pmos w={4u*nfast} l=4u ng={nfast} as={1.16p*nfast} ad={1.16p*nfast} ps={8u*nfast+0.58u} pd={8u*nfast+0.58u}
+* A slice of the array at 2 I_u sets vgr for the PMOS legs, which carry no
+* part of the DAC full scale.
+xssl    vgr    vbna   vss   vss  sg13_lv_nmos w=32u l=36u ng=8 as=9.28p ad=9.28p ps=64.58u pd=64.58u     $ two dac_main units at their density
+xpd     vgr    vgr    vdd   vdd  sg13_lv_pmos w=48u l=4u ng=12 as=13.92p ad=13.92p ps=96.58u pd=96.58u  $ gm/ID 11 at 2 I_u
 
 * common-mode returns
 xcm1p   vg1p   vgr    vdd   vdd  sg13_lv_pmos w=126u l=6u ng=21 as=36.54p ad=36.54p ps=252.58u pd=252.58u $ 3.5 I_u at the mirror density; 756 um2 for 0.09%, 0.07 %FS between the two
@@ -53,40 +90,41 @@ xcmsp   vgsp   vgr    vdd   vdd  sg13_lv_pmos w={14u*nfast} l=4u ng={3.5*nfast} 
 xcmsn   vgsn   vgr    vdd   vdd  sg13_lv_pmos w={14u*nfast} l=4u ng={3.5*nfast} as={4.06p*nfast} ad={4.06p*nfast} ps={28u*nfast+0.58u} pd={28u*nfast+0.58u}
 
 * ==============================================================================
-* NMOS bias replicas
+* Cascode bias
 * ==============================================================================
 
-* Source diode at the unit current density, closed through a replica of the
-* unit cascode. Its drain then sits where the unit sources sit, which at ss
-* are below saturation, so vbn sets I_u without a vds error.
-xdbn    sbn    vbnr   vss   vss  sg13_lv_nmos w=64u l=36u ng=16 as=18.56p ad=18.56p ps=128.58u pd=128.58u $ dac_main source part at 4 I_u, fingers so the width error divides by 64 um
-xcbn    vbnr   vbcr   sbn   vss  sg13_lv_nmos w=16u l=0.5u ng=4 as=4.64p ad=4.64p ps=32.58u pd=32.58u     $ four dac_main cascodes at 4 I_u
+* vbc is fed from the bias cell, so the cascodes conduct as soon as the
+* supply and ibias are up and the loop never waits for vgr.
+xnbc    pbc    vbtail vss   vss  sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u         $ one bias unit, 10 uA
+xpbcd   pbc    pbc    vdd   vdd  sg13_lv_pmos w=32u l=4u ng=8 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+xpbc    vbcr   pbc    vdd   vdd  sg13_lv_pmos w=48u l=4u ng=12 as=13.92p ad=13.92p ps=96.58u pd=96.58u   $ 15 uA slews the cascode gates within the ramp
 
 * The cascode gate sits one source-type vgs at a quarter of the unit density
 * above a cascode replica, which leaves about 0.3 V on the unit sources and
 * keeps vbc within reach of the PMOS feed at 1.08 V.
-xdbc    vbcr   vbcr   ybc   vss  sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u         $ dac_main cascode density at I_u/2
-xdbcs   ybc    ybc    vss   vss  sg13_lv_nmos w=32u l=36u ng=8 as=9.28p ad=9.28p ps=64.58u pd=64.58u     $ source part at a quarter density
-
-xdbnf   vbnfr  vbnfr  vss   vss  sg13_lv_nmos w=4u l=36u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u         $ dac_fast source replica
+xdbc    vbcr   vbcr   ybc   vss  sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u       $ dac_main cascode density
+xdbcs   ybc    ybc    vss   vss  sg13_lv_nmos w=32u l=4.5u ng=8 as=9.28p ad=9.28p ps=64.58u pd=64.58u     $ within 20 mV of a 36u diode at a quarter of the source density, and fast
 
 * ==============================================================================
 * Bias line filters
 * ==============================================================================
 
-xrfbn   vbnr   vbn    vss  rppd w=1u l=3.6u b=0                                               $ 1 kOhm; the array gates add 40 pF
-xcfbn   vbn    vss    cap_cmim w=20u l=20u
-xrfbc   vbcr   vbc    vss  rppd w=1u l=3.6u b=0
-xcfbc   vbc    vss    cap_cmim w=20u l=20u
-xrfbnf  vbnfr  vbnf   vss  rppd w=1u l=3.6u b=0
+xrfbc   vbcr   vbc    vss  rppd w=1u l=3.6u b=0                                               $ 1 kOhm
+xcfbc   vbc    vss    cap_cmim w=40u l=40u                                                  $ holds vbc against the kick of the switching cascodes
+xrfbnf  vbna   vbnf   vss  rppd w=1u l=3.6u b=0
 xcfbnf  vbnf   vss    cap_cmim w=20u l=20u
 xrfbcf  vbcr   vbcf   vss  rppd w=1u l=3.6u b=0
 xcfbcf  vbcf   vss    cap_cmim w=20u l=20u
 
 * wire estimates
 cwx     x      vss  3f  $ wire estimate
+cwxr    xr     vss  3f  $ wire estimate
 cwvgr   vgr    vss  5f  $ wire estimate
-cwamir  amir   vss  1f  $ wire estimate
+cwvbna  vbna   vss  5f  $ wire estimate
+cwf1    f1     vss  1f  $ wire estimate
+cwf2    f2     vss  1f  $ wire estimate
+cwm1    m1     vss  1f  $ wire estimate
 cwatail atail  vss  1f  $ wire estimate
+cwq     q      vss  1f  $ wire estimate
 
 .ends dac_ref_core

@@ -4,7 +4,9 @@
 """usage: python3 -m measure.startup [folder]
 
 Reads startup.txt from the folder or $SIGNOFF_DIR and prints settle_ns with the
-time at which each condition last failed.
+time at which each condition last failed. The main DAC current is read at its
+replica in dac_ref, as the voltage across R_ref (vrefp - x) against
+vrefp - vrefn.
 """
 
 import sys
@@ -17,16 +19,16 @@ from measure.records import (MeasurementError, figure, last_failure, read_wrdata
 
 RECORD_FILE = "startup.txt"
 VECTORS = ["clk", "ck", "outp", "outn", "x1p", "x1n", "x2p", "x2n", "vcm",
-           "rref", "vrefp", "vrefn"] + ["t%d" % k for k in range(7)]
+           "x", "vrefp", "vrefn"] + ["t%d" % k for k in range(7)]
 CM_TOLERANCE = 0.03
-REF_TOLERANCE = 0.02
+DAC_TOLERANCE = 0.01
 WINDOW = 16
 MEAN_LIMIT = 2.0 / 7.0
 TAIL = 100e-9
 
 
 def settle_times(time, waves):
-    """Last failure times of the common modes, the reference and conversion."""
+    """Last failure times of the common modes, the DAC current and conversion."""
     times = {}
     for name, (p, n) in {"ota1": ("x1p", "x1n"), "ota2": ("x2p", "x2n"),
                          "summer": ("outp", "outn")}.items():
@@ -34,9 +36,9 @@ def settle_times(time, waves):
         times[name] = last_failure(time, np.abs(error) > CM_TOLERANCE)
 
     span = waves["vrefp"] - waves["vrefn"]
-    across = waves["rref"] - waves["vrefn"]
-    reference_error = np.abs(across - span) > REF_TOLERANCE * np.maximum(np.abs(span), 1e-3)
-    times["reference"] = last_failure(time, reference_error)
+    across = waves["vrefp"] - waves["x"]
+    dac_error = np.abs(across - span) > DAC_TOLERANCE * np.maximum(np.abs(span), 1e-3)
+    times["dac"] = last_failure(time, dac_error)
 
     # codes count only once the clock swings fully, after the supply ramp
     full = np.nonzero(waves["clk"] > 0.9 * np.max(waves["clk"]))[0][0]

@@ -12,14 +12,14 @@ vrefp = np.full_like(time, 0.75)
 vrefn = np.full_like(time, 0.55)
 
 
-@pytest.mark.parametrize("top, expected", [(0.75, 0.0), (0.752, 1.0), (0.746, 2.0), (0.55, 100.0)])
-def test_known_errors(top, expected):
-    assert reference_error_pct(time, vrefp, vrefn, np.full_like(time, top)) == pytest.approx(expected, abs=1e-6)
+@pytest.mark.parametrize("foot, expected", [(0.55, 0.0), (0.548, 1.0), (0.554, 2.0), (0.75, 100.0)])
+def test_known_errors(foot, expected):
+    assert reference_error_pct(time, vrefp, vrefn, np.full_like(time, foot)) == pytest.approx(expected, abs=1e-6)
 
 
 def test_only_the_end_counts():
-    top = np.where(time < 1.0e-3, 0.3, 0.75)
-    assert reference_error_pct(time, vrefp, vrefn, top) == pytest.approx(0.0, abs=1e-6)
+    foot = np.where(time < 1.0e-3, 0.75, 0.55)
+    assert reference_error_pct(time, vrefp, vrefn, foot) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_missing_references_fail():

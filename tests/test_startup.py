@@ -13,7 +13,7 @@ END = 600e-9
 time = np.arange(0, END, STEP)
 
 
-def waves(cm_settle=(150e-9, 200e-9, 250e-9), reference_settle=300e-9, convert_from=350e-9):
+def waves(cm_settle=(150e-9, 200e-9, 250e-9), dac_settle=300e-9, convert_from=350e-9):
     clk = np.where(np.mod(time, PERIOD) < PERIOD / 2, 1.2, 0.0)
     clk[time < PERIOD / 2] = 0.0
     ck = np.roll(clk, 5)
@@ -25,7 +25,8 @@ def waves(cm_settle=(150e-9, 200e-9, 250e-9), reference_settle=300e-9, convert_f
         offset = np.where(time < settle, 0.2, 0.01)
         data[p] = 0.65 + offset + 0.01
         data[n] = 0.65 + offset - 0.01
-    data["rref"] = np.where(time < reference_settle, 0.6, 0.75)
+    # the foot of R_ref 3 mV high (1.5% low current) until the DAC settles, then 1 mV
+    data["x"] = np.where(time < dac_settle, 0.553, 0.551)
 
     # codes stuck at full scale, then alternating 3 and 4 ones
     cycle = np.floor((time - 0.6e-9) / PERIOD).astype(int)
@@ -40,7 +41,7 @@ def test_last_condition_sets_the_time():
     assert times["ota1"] == pytest.approx(150e-9, abs=1.5 * STEP)
     assert times["ota2"] == pytest.approx(200e-9, abs=1.5 * STEP)
     assert times["summer"] == pytest.approx(250e-9, abs=1.5 * STEP)
-    assert times["reference"] == pytest.approx(300e-9, abs=1.5 * STEP)
+    assert times["dac"] == pytest.approx(300e-9, abs=1.5 * STEP)
     assert 330e-9 < times["conversion"] < 360e-9
 
 
@@ -50,10 +51,17 @@ def test_latest_of_unequal_times(order):
     assert max(times.values()) == pytest.approx(350e-9, abs=1.5 * STEP)
 
 
-def test_dead_reference_never_settles():
-    data = waves(reference_settle=2 * END)
+def test_dac_current_never_settles():
+    data = waves(dac_settle=2 * END)
     times = startup.settle_times(time, data)
-    assert times["reference"] == pytest.approx(time[-1])
+    assert times["dac"] == pytest.approx(time[-1])
+
+
+@pytest.mark.parametrize("foot", [0.5476, 0.5524])
+def test_dac_current_off_by_more_than_one_percent_fails(foot):
+    data = waves()
+    data["x"] = np.full_like(time, foot)
+    assert startup.settle_times(time, data)["dac"] == pytest.approx(time[-1])
 
 
 def test_main_fails_when_unsettled(tmp_path):

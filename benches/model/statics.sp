@@ -8,6 +8,10 @@ model statics: main DAC units and full scale, input resistors, ota1 offset
 
 .param vcm=0.65 vrefp=0.75 vrefn=0.55 full_scale=0.5
 
+* A 1 TOhm shunt on every node keeps gmin stepping off a singular matrix at the
+* mismatch draw; it moves no value that the deck prints.
+.option rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Supply, references and bias
 * ------------------------------------------------------------------------------
