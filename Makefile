@@ -71,7 +71,7 @@ dc-seeds: gds
 crossings: gds
 	status=0; \
 	signoff sim $(CROSSINGS) dc --corner $(CROSSING_CORNERS) --at dc_fs=-0.5,0.5 -j 3 || status=1; \
-	signoff sim $(CROSSINGS) stability filter_ota compliance startup_slow dacmatch \
+	signoff sim $(CROSSINGS) stability filter_ota compliance startup_slow dac_start dacmatch \
 	    --corner $(CROSSING_CORNERS) -j 3 || status=1; \
 	signoff sim $(CROSSINGS) settle glitch --corner $(CROSSING_CORNERS) -j 3 || status=1; \
 	exit $$status

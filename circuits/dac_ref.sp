@@ -42,17 +42,17 @@ xps2    f2     vbps   vdd   vdd  sg13_lv_pmos w=96u l=4u ng=8 as=27.84p ad=27.84
 xpc1    m1     vpc    f1    vdd  sg13_lv_pmos w=48u l=1u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 xpc2    vbna   vpc    f2    vdd  sg13_lv_pmos w=48u l=1u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 xnc1    m1     vnc    s1    vss  sg13_lv_nmos w=32u l=1u ng=4 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xnm1    s1     m1     vss   vss  sg13_lv_nmos w=20u l=8u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u        $ m1 near vbna, so both sides see the same drain voltages
+xnm1    s1     m1     vss   vss  sg13_lv_nmos w=12u l=8u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u        $ m1 within 60 mV of vbna, so both sides see about the same drain voltages
 xnc2    vbna   vnc    s2    vss  sg13_lv_nmos w=32u l=1u ng=4 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xnm2    s2     m1     vss   vss  sg13_lv_nmos w=20u l=8u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+xnm2    s2     m1     vss   vss  sg13_lv_nmos w=12u l=8u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
 
 * source and cascode bias
 xnb1    vbps   vbtail vss   vss  sg13_lv_nmos w=8u l=1u ng=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u        $ 40 uA, so vbps follows the ramp
 xpbs    vbps   vbps   vdd   vdd  sg13_lv_pmos w=96u l=4u ng=8 as=27.84p ad=27.84p ps=192.58u pd=192.58u
 xnb2    vpc    vbtail vss   vss  sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xpbpc   vpc    vpc    vdd   vdd  sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u         $ leaves 0.2 to 0.35 V on xps1 and xps2
+xpbpc   vpc    vpc    vdd   vdd  sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u         $ splits the headroom between xps and xpc, so both stay saturated at ss, 125 C
 xpbnc   vnc    vbps   vdd   vdd  sg13_lv_pmos w=24u l=4u ng=2 as=6.96p ad=6.96p ps=48.58u pd=48.58u
-xnbnc   vnc    vnc    vss   vss  sg13_lv_nmos w=1u l=1.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ leaves 0.2 to 0.3 V on xnm1 and xnm2
+xnbnc   vnc    vnc    vss   vss  sg13_lv_nmos w=0.8u l=1.5u ng=1 as=0.23p ad=0.23p ps=2.18u pd=2.18u       $ leaves 0.23 to 0.37 V on xnm1 and xnm2
 
 * The fast array and the PMOS slice hang on the amplifier side of R_out,
 * which puts a pole near 10 MHz in front of the replica and keeps the gain
@@ -63,15 +63,15 @@ xrout   vbna   vbn    vss  rppd w=1u l=3.6u b=0                                 
 * Start-up booster
 * ==============================================================================
 
-* While x sits more than about 40 to 60 mV above vrefn, xb2 carries less than
-* the sink xbs and xbp pulls vbna up. At balance xb2 carries about twice
+* While x sits more than about 25 to 55 mV above vrefn, xb2 carries less than
+* the sink xbs and xbp pulls vbna up. At balance xb2 carries 1.6 to 2.1 times
 * the sink and q rests near vdd, so xbp leaks at most 1 nA into vbna.
 xbt     btail  vbtail vss   vss  sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u         $ two bias units, 20 uA
 xb1     vdd    sense  btail vss  sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 xb2     pb     vrefn  btail vss  sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 xbd     pb     pb     vdd   vdd  sg13_lv_pmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 xbo     q      pb     vdd   vdd  sg13_lv_pmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-xbs     q      vbtail vss   vss  sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u         $ 3.2 to 3.8 uA
+xbs     q      vbtail vss   vss  sg13_lv_nmos w=1.2u l=2u ng=1 as=0.35p ad=0.35p ps=2.98u pd=2.98u       $ 3.9 to 4.6 uA
 xbp     vbna   q      vdd   vdd  sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u         $ slews the gates at about 2 V/us at slow_hot
 
 * ==============================================================================
@@ -80,7 +80,8 @@ xbp     vbna   q      vdd   vdd  sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p p
 
 * A slice of the array at 2 I_u sets vgr for the PMOS legs, which carry no
 * part of the DAC full scale.
-xssl    vgr    vbna   vss   vss  sg13_lv_nmos w=32u l=36u ng=8 as=9.28p ad=9.28p ps=64.58u pd=64.58u     $ two dac_main units at their density
+xcsl    vgr    vbc    ssl   vss  sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u       $ two dac_main cascodes, so the slice sees the units' drain voltage
+xssl    ssl    vbna   vss   vss  sg13_lv_nmos w=32u l=36u ng=8 as=9.28p ad=9.28p ps=64.58u pd=64.58u     $ two dac_main units at their density
 xpd     vgr    vgr    vdd   vdd  sg13_lv_pmos w=48u l=4u ng=12 as=13.92p ad=13.92p ps=96.58u pd=96.58u  $ gm/ID 11 at 2 I_u
 
 * common-mode returns

@@ -415,15 +415,17 @@ decision before it).
 5.2 DAC settling at slow devices with fast passives
 ----------------------------------------------------
 
-On the extracted array with the longer ckd pulse, settle.settle_ns reads 1.134 ns at
-slow_cold_fast_rc against 1.1 ns, while slow_cold meets the row with 0.876 ns. Before the merge
-the two corners read 1.189 and 1.124 ns.
+On the extracted array with the longer ckd pulse, settle.settle_ns read 1.134 ns at
+slow_cold_fast_rc against 1.1 ns, while slow_cold met the row with 0.876 ns. Before the merge
+the two corners read 1.189 and 1.124 ns. Since dac_ref drives vbn from its amplifier and holds
+vbc with 2.4 pF, the testbench reads 0.991 ns at slow_cold_fast_rc and 0.873 ns at slow_cold, so
+the row is met there now.
 
 5.3 Glitch ratio at slow devices with fast passives
 ---------------------------------------------------
 
 With both arrays driven through the comparators' own drivers, glitch.charge_ratio reads 0.367 at
-slow_cold_fast_rc against 0.333 (commit 974bffb). The glitch charge with the cancellation driven
+slow_cold_fast_rc against 0.333 (commit 974bffb), and 0.344 with the new dac_ref. The glitch charge with the cancellation driven
 is 2.10 fC there, against 1.54 fC at slow_cold, while the charge with the cancellation tied off
 stays at 5.6 to 5.7 fC at both. The other three crossings are met (0.163 to 0.277).
 
@@ -431,9 +433,19 @@ stays at 5.6 to 5.7 fC at both. The other three crossings are met (0.163 to 0.27
 -----------------------------------------------------
 
 At fast_hot_slow_rc the unit cell needs 0.666 V at its output to keep 99% of its 6.45 uA,
-15.9 mV above the 0.65 V at which the integrator holds it. The knee follows the cascode bias and
+15.9 mV above the 0.65 V at which the integrator holds it. With the new dac_ref the margin reads
+-17.6 mV. The knee follows the cascode bias and
 the unit current, which dac_ref sets, so the margin must be restored there or in the unit
 cascode.
+
+5.5 DAC current after power-up when hot
+---------------------------------------
+
+The dac_start testbench reads the main DAC current within 1% of its final value 1404 ns after the
+start of a 100 ns ramp at fast_hot_low and 1378 ns at fast_hot_slow_rc, against the 1000 ns of the
+start-up row, and 677 and 535 ns at slow_cold and slow_cold_fast_rc. At 125 C the gm of the
+dac_ref amplifier's pair is low and the unit sources sit below saturation, so the loop crosses at
+0.26 to 0.40 MHz (stork-delta design failures, section 9.1).
 
 6 State of the runs
 ===================
@@ -441,4 +453,6 @@ cascode.
 The figures of sections 3 and 4 come from commit 0550f07, on the comparator drivers as resized
 and with the drawn dac_main extracted, but for those that name commit 974bffb, which adds the
 longer ckd pulse of the newest master. The misses of section 5 are listed as open in
-signoff/pending.
+signoff/pending. The figures that name the new dac_ref come from `signoff sim` of
+benches/dev/crossings.toml on the commit that added section 5.5, with the dc and whole-modulator
+testbenches not rerun.
