@@ -162,7 +162,7 @@ with what the design now does about each, under labels P1 to P4.
 =========================
 
 The first cut was read as netlists and waveforms from a sign-off run, and the plan for the drawn
-array, the model and the output encoder was read against the specification. Findings D1 to D6
+array, the model and the output encoder was read against the specification. Findings D1 to D7
 concern the first cut and S1 to S6 the extended plan.
 
 .. list-table::
@@ -220,6 +220,11 @@ concern the first cut and S1 to S6 the extended plan.
      - The crossing runs include the stability testbench at slow devices with fast passives.
      - stork-delta crossed corners, section 3.1 (ota2 50.3 deg, the lowest differential margin
        there)
+   * - D7
+     - The startup testbench, input at vcm, hid a DAC bias settling 1.3 to 2.6 us after power-up.
+     - serious
+     - The dac_ref amplifier drives vbn through a replica loop and a start-up booster.
+     - dac_start testbench (row dac_current_start), startup testbench
    * - S1
      - An open-loop replay of the transistor codes through the model's filter diverges.
      - serious

@@ -465,3 +465,76 @@ reads 0.876 ns, and the glitch ratio reads 0.367 there. Its driven glitch charge
 against 1.54 fC at slow_cold with about the same tied-off charge, so the cancellation leaves a
 larger residue with fast passives. The compliance margin reads -15.9 mV at fast_hot_slow_rc
 (commit 0550f07), set by the cascode bias and unit current of dac_ref. None of them is fixed yet.
+
+9 Start-up
+==========
+
+9.1 DAC bias settled 1.3 to 2.6 us after power-up
+-------------------------------------------------
+
+The startup testbench read 340 to 455 ns, but it held the input at vcm, where the mean code does
+not depend on the DAC current, and it judged the voltage across R_ref, which settles within
+0.23 us. The dac_start testbench (bias, dac_ref and both arrays at full-scale code, outputs held
+at vcm, supply, references and ibias ramped together over 100 ns) read the main DAC current within
+1% of its final value only 1802, 1566 and 1435 ns after the start of the ramp at tt, slow_cold and
+fast_cold, and the current still drifted at the end of its 6 us record at slow_hot (commit
+2ef0f08). The fast array took 3.4 to 5.4 us. vbn carried about 60 pF of array and replica gates,
+which xpbn charged with 4 I_u and which then settled through the gm of the replica diode with a
+time constant of about 280 ns at tt and 490 ns at slow_hot. A diode of L 36 um settles no faster
+than its own gate charge over its gm, whatever its width, so a wider replica could not fix it.
+
+vbn is now driven by the dac_ref amplifier. A replica of four units sinks I_ref from vrefp
+through R_ref, and a folded cascode holds x at vrefn. The replica's gate-drain charge (14 pF for
+eight units) puts a zero near 4 MHz at tt, above which the loop gain stays flat at -6 to -9 dB,
+so the crossing is kept near 1 to 2 MHz and the gain margin is about 9 dB. The following was
+tried on the way (signoff sim of the dac_start, stability and dcerror testbenches, and a 30-seed
+operating point of dac_ref in a deck made while designing and not kept in the project).
+
+- A current-mirror amplifier read a loop gain of 34 dB, left x 1.9 mV off (1% of the current) and
+  rang at slow_cold and fast_cold. With an ideal transconductor in its place the current still
+  overshot to 300%, because vbc was fed through vgr from the slice on vbn and came up only after
+  vbn had run high. vbc is now fed from the bias cell.
+- A degenerated folded cascode with a 160 uA tail settled in 455 to 815 ns with 57 to 72 deg of
+  phase margin, but its input offset sigma was 1.76 mV and dc_mismatch read 0.52 and 0.56 %FS. The
+  mismatch of the two tails flowed through R_deg, and the mismatch of 200 uA sources was referred
+  through a gm of 0.6 mS.
+- The kept design runs the folded cascode at a 30 uA tail, gm 0.3 to 0.5 mS, with an offset sigma
+  of 0.40 mV (0.37 mV for the previous dac_ref). A booster pulls vbna up while x sits more than
+  40 to 60 mV above vrefn and is off at balance. A second booster that also pulled down left the
+  current drifting at slow_cold and stopped the simulation at fast_cold, and a current limit on
+  the first slowed slow_hot to 904 ns, so neither was kept.
+- The fast array sits on vbn at the main unit density, W 5.335 um in place of 4 um with a diode
+  of its own.
+
+The cascode diode xdbcs at L 4.5 um in place of 36 um first left vbc 53 mV higher and the settle
+testbench at 1.41 ns at slow_cold. At W 32 um vbc sits within 20 mV of the old values, and 2.4 pF
+on vbc in place of 0.6 pF holds it against the switching kick of the cascodes, so the settle
+testbench reads 0.873 ns there again.
+
+An independent reading of the new dac_ref, with its own testbenches at 16 corners (the four
+sign-off corners, the four crossings and the other combinations of process, supply and passives at
+both temperature ends), found the following. The slice xssl ran saturated while the units sit
+below saturation at 125 C, so the common-mode returns carried up to 21% more than 3.5 I_u and the
+virtual ground of integrator 1 sat 48 mV above vcm at ff, 1.08 V and 125 C; the slice now has a
+cascode on vbc and the returns track within 2%. The NMOS mirror of the amplifier fell out of
+saturation at 125 C, which left x up to 1.13 mV off there; xnm1 and xnm2 are now
+narrower and vnc higher, and x sits within 0.63 mV at all 16 corners. The booster let go at 93 to
+101 mV at 125 C, half the final current, so xbs now sinks 20% more and it lets go at 25 to 55 mV.
+The loop passes 1.1 to 2.8 dB more of its own noise onto vbn than the old diode did (-73.5 dBc of
+the full-scale current at tt in 10 MHz, an estimate from .noise), both over the -75 dBc of the
+noise budget. With the references 1 us behind the supply the booster drives the arrays to 3.9
+times full scale until they arrive. Above all, the DAC current still needs up to 1.45 us at the
+hot crossings (dac_start testbench at 16 corners, listed in signoff/pending), because the loop
+crosses at only 0.26 to 0.40 MHz there: the pair's gm falls at 125 C and the units sit below
+saturation. A loop gain that holds up at 125 C without losing the gain margin at -40 C, or
+without the offset of larger currents, has not been found.
+
+The model takes its thresholds, unit currents and ota1 offset from one mismatch draw at a fixed
+seed, and the kit draws them in the order of the devices in each deck, so every device added to
+dac_ref moved every later draw. model_sndr fell from 58.32 dB (CI run of commit 15c5634) to
+57.39 dB at slow_hot. The present block parameters read 57.93 dB on the previous draw, and the
+previous parameters 57.08 dB on the present draw, while alpha alone moves the figure by 0.7 dB
+when it changes by 3e-5 Ts. The row stands in signoff/pending, and with it the planted fault
+that is aimed at it. The static deck of the model also logged a singular matrix during gmin
+stepping at tt and slow_hot; a 1 TOhm shunt on every node removed it, and the model now gives
+parameters at fast_cold too.
