@@ -51,7 +51,7 @@ test: $(SETUP)
 
 tone: $(SETUP) gds
 	@echo "tone: the whole modulator on transistors with the extracted dac_main, tt, 300 clock"
-	@echo "tone: cycles on one core; about 14 minutes, then doc/spectrum_tone.png"
+	@echo "tone: cycles on one core; about 10 minutes, then doc/spectrum_tone.png"
 	signoff sim $(CONFIG) tone --corner tt
 	$(PYTHON) -m measure.plot_spectrum $(RUNS).sim.tone/spec/tone/tt doc/spectrum_tone.png \
 	    "Extracted dac_main in the loop, tt, -6 dBFS at 2.5 MHz"

@@ -454,5 +454,5 @@ The figures of sections 3 and 4 come from commit 0550f07, on the comparator driv
 and with the drawn dac_main extracted, but for those that name commit 974bffb, which adds the
 longer ckd pulse of the newest master. The misses of section 5 are listed as open in
 signoff/pending. The figures that name the new dac_ref come from `signoff sim` of
-benches/dev/crossings.toml on the commit that added section 5.5, with the dc and whole-modulator
+benches/dev/crossings.toml on commit 2c378a2, with the dc and whole-modulator
 testbenches not rerun.

@@ -166,45 +166,60 @@ the specification's.
    * - In-band SNDR, 10 MHz
      - -6 dBFS at 2.5 MHz, 256 cycles after 44, tt
      -
-     - 57.5
+     - 63.2
      -
      - dB
      - tone (at least 40), extracted dac_main
    * - In-band SNDR, same record
      - slow_hot, slow_cold, fast_cold
-     - 51.7
+     - 55.7
      -
-     - 65.2
+     - 64.9
      - dB
      - swing (project row tone_corners, at least 50), extracted dac_main
    * - Total power
      - tt, 1.2 V, 27 C, during the tone record
      -
-     - 7.50
+     - 7.63
      -
      - mW
      - tone (at most 12), extracted dac_main
    * - Mean code error
      - DC input of +-0.5 FS, 200 cycles after 44
-     - 0.43
+     - 0.29
      -
-     - 1.14
+     - 0.71
      - %FS
-     - dc (at most 2), worst at slow_hot and +0.5 FS
+     - dc (at most 2), worst at tt (-0.5 FS) and fast_cold
    * - Peak quantizer input
      - same records, at the decision instants
      - 0.67
      -
-     - 0.87
+     - 0.86
      - FS_q
-     - dc (at most 1), worst at fast_cold and -0.5 FS
+     - dc (at most 1), worst at fast_cold and +0.5 FS
    * - Start-up time
-     - input at vcm, 100 ns supply ramp
-     - 340
+     - input at vcm, 100 ns ramp of supply, references and ibias, from its start; amplifier
+       common modes, main DAC current read at its replica, conversion
+     - 757
      -
-     - 455
+     - 847
      - ns
-     - startup (at most 1000)
+     - startup (at most 1000), worst at slow_hot
+   * - Main DAC current within 1% after power-up
+     - full-scale code, outputs at vcm, 100 ns ramp, from its start
+     - 563
+     -
+     - 711
+     - ns
+     - dac_start (project row, at most 1000), extracted dac_main
+   * - Fast DAC current within 1% after power-up
+     - same testbench
+     - 593
+     -
+     - 701
+     - ns
+     - dac_start
    * - Static DC error sigma
      - +0.5 FS and -0.5 FS, 30 seeds at tt
      -
@@ -214,9 +229,9 @@ the specification's.
      - dcerror (project rows, at most 0.333), schematic
    * - Glitch charge ratio
      - worst code step, cancellation driven over tied off
-     - 0.080
+     - 0.077
      -
-     - 0.277
+     - 0.287
      -
      - glitch (at most 1/3), extracted dac_main
    * - DAC settling to 1%
@@ -229,14 +244,14 @@ the specification's.
    * - DAC unit-current sigma
      - 30 seeds at tt, untrimmed
      -
-     - 0.118
+     - 0.109
      -
      - %
      - dacmatch (at most 0.25), extracted dac_main
    * - Compliance margin of the unit cell
      - slow_cold, 1.08 V, -40 C
      -
-     - 339
+     - 335
      -
      - mV
      - compliance (at least 0), extracted dac_main
@@ -256,39 +271,39 @@ the specification's.
      - stability (at least 45), worst ota1 at fast_cold
    * - Phase margin, DAC reference loop
      -
-     - 67.8
+     - 57.6
      -
-     - 77.7
+     - 72.1
      - deg
-     - stability (at least 45)
+     - stability (at least 45), worst at slow_cold
    * - Reference error after a 1 ms supply ramp
      - dac_ref and bias alone
      -
      -
-     - 0.16
+     - 0.086
      - %
      - startup_slow (project row, at most 2)
    * - Input-referred noise, 10 MHz
      - integrator 1 with R_in, DACs and references
-     - 151
+     - 132
      -
      - 176
      - uV rms
      - model, .noise estimate (budget 131)
    * - Model peak SNDR, 10 MHz
      - each corner's block parameters, 16384 samples
-     - 58.3
-     - 61.2
-     - 61.2
+     - 57.4
+     - 61.6
+     - 63.8
      - dB
-     - model (at least 58 at slow_hot; stretch 62), no figure at fast_cold
+     - model (at least 58 at slow_hot, missed; stretch 62)
    * - Model IM3
      - two tones near 4 MHz at -7 dBFS each
-     - 74.9
-     - 78.0
-     - 78.0
+     - 68.7
+     - 71.1
+     - 81.7
      - dBc
-     - model (stretch, at least 65), no figure at fast_cold
+     - model (stretch, at least 65)
 
 The output spectrum of the tone record at tt is shown in section 8 beside the model's closed loop on
 the same input. The noise of a clocked circuit cannot be simulated in ngspice's transient, whose
@@ -305,8 +320,7 @@ of clock jitter as a charge error at each DAC edge, and the input noise from .no
 noise (an estimate). Its parameters come from block simulations that the model testbench runs at
 the same corner. The thresholds, unit currents, DAC full scale and offset are one mismatch draw at
 a fixed seed, and the other simulations are nominal. The following table gives the parameters of
-the sign-off run. At fast_cold the bench stopped on a singular-matrix note in its static
-testbench and gave no parameter (model_fast_cold in signoff/pending).
+the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -317,95 +331,95 @@ testbench and gave no parameter (model_fast_cold in signoff/pending).
      - slow_cold
      - fast_cold
    * - ota1 DC gain (V/V)
-     - 551
+     - 550
      - 241
-     - 432
-     - none
+     - 435
+     - 1639
    * - ota1 unity-gain frequency (GHz)
      - 1.54
      - 1.10
      - 1.22
-     - none
+     - 2.00
    * - ota2 DC gain (V/V)
      - 536
      - 246
      - 431
-     - none
+     - 1294
    * - ota2 unity-gain frequency (GHz)
      - 1.11
      - 0.74
      - 0.94
-     - none
+     - 1.51
    * - R_in C1 (ns)
      - 2.656
      - 3.280
-     - 3.197
-     - none
+     - 3.198
+     - 2.135
    * - R_12 C2 (ns)
      - 4.713
      - 5.821
      - 5.653
-     - none
+     - 3.785
    * - Summer gain over its design ratio
      - 0.991
      - 0.942
      - 1.029
-     - none
+     - 1.021
    * - Summer bandwidth (MHz)
      - 603
      - 540
      - 599
-     - none
+     - 663
    * - Loop delay alpha (Ts)
      - 0.137
      - 0.223
-     - 0.233
-     - none
+     - 0.234
+     - 0.087
    * - DAC full scale over V_FS/R_in
-     - 0.993
-     - 0.990
-     - 0.994
-     - none
+     - 0.991
+     - 0.988
+     - 0.989
+     - 0.992
    * - ota1 input offset (uV)
-     - 132
-     - 220
-     - 121
-     - none
+     - 254
+     - 149
+     - 335
+     - 366
    * - Comparator 7 threshold (FS_q, ideal 0.857)
-     - 0.873
-     - 0.891
+     - 0.901
      - 0.881
-     - none
+     - 0.868
+     - 0.951
    * - Comparator 1 threshold (FS_q, ideal -0.857)
-     - -0.798
-     - -0.818
-     - -0.811
-     - none
+     - -0.833
+     - -0.843
+     - -0.796
+     - -0.826
    * - Unit currents, largest deviation (%)
-     - 0.22
-     - 0.24
-     - 0.32
-     - none
+     - 0.12
+     - 0.21
+     - 0.16
+     - 0.15
    * - Noise density (nV/sqrt(Hz), estimate)
-     - 47.9
+     - 48.0
      - 55.6
-     - 47.2
-     - none
+     - 47.3
+     - 41.8
    * - Peak SNDR (dB)
-     - 61.2
-     - 58.3
-     - 60.1
-     - none
+     - 61.6
+     - 57.4
+     - 58.5
+     - 63.8
    * - IM3 (dBc)
-     - 78.0
-     - 74.9
-     - 77.7
-     - none
+     - 71.1
+     - 73.7
+     - 81.7
+     - 68.7
 
-On the transistor tone records the model, run closed loop on the same input, reads 55.8, 59.3,
-63.2 and 64.1 dB against the transistors' 57.5, 56.6, 51.7 and 65.2 dB at tt, slow_hot, slow_cold
+On the transistor tone records the model, run closed loop on the same input, reads 54.9, 51.0,
+54.5 and 64.2 dB against the transistors' 63.2, 60.2, 55.7 and 64.9 dB at tt, slow_hot, slow_cold
 and fast_cold (swing testbench). The peak swing of each integrator over the 256 judged cycles is
-compared in the following table. The row allows 10%, and four of the eight comparisons miss it
+compared in the following table. The row allows 10%, and one of the eight comparisons misses it
 (section 9).
 
 .. list-table::
@@ -419,33 +433,33 @@ compared in the following table. The row allows 10%, and four of the eight compa
      - x2 model (V)
      - Error (%)
    * - tt
-     - 0.160
-     - 0.144
-     - 9.7
+     - 0.149
      - 0.154
-     - 0.120
-     - 21.9
+     - 3.7
+     - 0.139
+     - 0.123
+     - 11.5
    * - slow_hot
-     - 0.126
-     - 0.127
-     - 1.1
-     - 0.130
-     - 0.122
-     - 6.0
+     - 0.109
+     - 0.105
+     - 2.9
+     - 0.123
+     - 0.121
+     - 1.7
    * - slow_cold
-     - 0.141
-     - 0.116
-     - 17.5
-     - 0.116
-     - 0.097
-     - 15.9
+     - 0.124
+     - 0.122
+     - 0.9
+     - 0.107
+     - 0.099
+     - 7.5
    * - fast_cold
-     - 0.244
-     - 0.203
-     - 16.6
-     - 0.151
-     - 0.138
-     - 8.6
+     - 0.231
+     - 0.223
+     - 3.4
+     - 0.146
+     - 0.139
+     - 4.8
 
 6 Digital output timing
 =======================
@@ -572,11 +586,10 @@ same input.
 .. image:: spectrum_tone.png
    :alt: Output spectrum of the tone record, transistors and model
 
-The model's SNDR against input level uses each corner's own block parameters. fast_cold is
-missing, because its model bench gave no parameters.
+The model's SNDR against input level uses each corner's own block parameters.
 
 .. image:: model_sweep.png
-   :alt: Model SNDR against input level at tt, slow_hot and slow_cold
+   :alt: Model SNDR against input level at the four corners
 
 The extracted DAC's current after the clk edge on a full-scale step is shown at every corner.
 
@@ -602,29 +615,32 @@ the list. The binding rows that are open are the following.
      - Result
      - Limit
      - Status
-   * - model_swing1
-     - 17.5% at slow_cold, 16.6% at fast_cold
+   * - model_sndr
+     - 57.4 dB at slow_hot
+     - at least 58 dB
+     - the model takes its thresholds, unit currents and offset from one mismatch draw at a
+       fixed seed, which moved with the devices added to dac_ref; the same block parameters read
+       57.9 dB on the previous draw. The planted fault aimed at this row is open with it.
+   * - model_swing2
+     - 11.5% at tt
      - at most 10%
      - the model's own peak moves by about 9% with the jitter seed, and the figure moved by 10%
-       or more with changes outside integrator 1; causes tried and ruled out
-   * - model_swing2
-     - 21.9% at tt, 15.9% at slow_cold
-     - at most 10%
-     - as model_swing1
+       or more with changes outside integrator 2; causes tried and ruled out
 
 The crossed corners of slow devices with fast passives and of fast devices hot at the highest
-supply miss the quantizer range, the DAC settling, the glitch ratio and the compliance margin, as
-listed in signoff/pending. The input noise is over its budget of 131 uV rms, and the DC error
-budget of systematic error plus three sigma is over 2 %FS at slow_hot. No fix has been kept for
+supply miss the quantizer range, the glitch ratio and the compliance margin, and at 125 C with
+fast devices or fast passives the main DAC current needs up to 1.40 us after power-up, as listed
+in signoff/pending. The input noise is over its budget of 131 uV rms. No fix has been kept for
 these yet.
 
 10 Runs
 =======
 
 Every figure of sections 4 to 8 comes from one run of the project's CI in a fresh clone of
-commit 15c5634 on 2026-12-21, which ran `signoff run` on signoff/stork_delta.toml (verdict SIGNOFF
-OPEN, 26 of 28 rows met, every failure on the pending list, three planted faults caught) and on
-signoff/dac_main.toml (SIGNOFF PASS). The arrival times of t come from `make tarrival` on commit
-021ef72, whose comparator, ladder, bias and clock tree are those of the CI run. The model figures are from the Python model on the block parameters of that run, the
+commit afdae82 on 2026-12-22, which ran `signoff run` on signoff/stork_delta.toml (verdict SIGNOFF
+OPEN, 27 of 29 rows met, every failure on the pending list, two of three planted faults caught and
+the third listed as open) and on signoff/dac_main.toml (SIGNOFF PASS). The arrival times of t come
+from `make tarrival` on commit 021ef72, whose comparator, ladder, bias and clock tree are those of
+the CI run. The model figures are from the Python model on the block parameters of that run, the
 whole-modulator figures from the schematic netlists with estimated wire loads, and every figure of
 a testbench that holds dac_main from its extracted netlist.

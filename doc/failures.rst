@@ -499,8 +499,8 @@ operating point of dac_ref in a deck made while designing and not kept in the pr
   mismatch of the two tails flowed through R_deg, and the mismatch of 200 uA sources was referred
   through a gm of 0.6 mS.
 - The kept design runs the folded cascode at a 30 uA tail, gm 0.3 to 0.5 mS, with an offset sigma
-  of 0.40 mV (0.37 mV for the previous dac_ref). A booster pulls vbna up while x sits more than
-  40 to 60 mV above vrefn and is off at balance. A second booster that also pulled down left the
+  of 0.40 mV (0.37 mV for the previous dac_ref). A booster pulls vbna up while x sits well above
+  vrefn and is off at balance. A second booster that also pulled down left the
   current drifting at slow_cold and stopped the simulation at fast_cold, and a current limit on
   the first slowed slow_hot to 904 ns, so neither was kept.
 - The fast array sits on vbn at the main unit density, W 5.335 um in place of 4 um with a diode
@@ -511,6 +511,10 @@ testbench at 1.41 ns at slow_cold. At W 32 um vbc sits within 20 mV of the old v
 on vbc in place of 0.6 pF holds it against the switching kick of the cascodes, so the settle
 testbench reads 0.873 ns there again.
 
+In the CI run of commit afdae82 the dac_start testbench reads 679, 563, 677 and 711 ns and the
+startup testbench 757, 847, 761 and 839 ns at tt, slow_hot, slow_cold and fast_cold, and the DAC
+current is the last condition of the startup testbench to settle at every corner.
+
 An independent reading of the new dac_ref, with its own testbenches at 16 corners (the four
 sign-off corners, the four crossings and the other combinations of process, supply and passives at
 both temperature ends), found the following. The slice xssl ran saturated while the units sit
@@ -520,9 +524,9 @@ cascode on vbc and the returns track within 2%. The NMOS mirror of the amplifier
 saturation at 125 C, which left x up to 1.13 mV off there; xnm1 and xnm2 are now
 narrower and vnc higher, and x sits within 0.63 mV at all 16 corners. The booster let go at 93 to
 101 mV at 125 C, half the final current, so xbs now sinks 20% more and it lets go at 25 to 55 mV.
-The loop passes 1.1 to 2.8 dB more of its own noise onto vbn than the old diode did (-73.5 dBc of
-the full-scale current at tt in 10 MHz, an estimate from .noise), both over the -75 dBc of the
-noise budget. With the references 1 us behind the supply the booster drives the arrays to 3.9
+That version of the loop passed 1.1 to 2.8 dB more of its own noise onto vbn than the old diode
+(-73.5 dBc of the full-scale current at tt in 10 MHz, an estimate from .noise), both over the
+-75 dBc of the noise budget. With the references 1 us behind the supply the booster drives the arrays to 3.9
 times full scale until they arrive. Above all, the DAC current still needs up to 1.45 us at the
 hot crossings (dac_start testbench at 16 corners, listed in signoff/pending), because the loop
 crosses at only 0.26 to 0.40 MHz there: the pair's gm falls at 125 C and the units sit below

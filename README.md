@@ -32,22 +32,23 @@ Every block is a hand-written SPICE subcircuit in circuits/. The clock, the supp
 | ladder | rppd string between vrefp and vrefn |
 | dac_main | seven cascoded unit cells with cross-coupled cancellation pairs, drawn common-centroid by layout/dac_main.py |
 | dac_fast | seven unit cells of the same form for the fast path |
-| dac_ref | V-to-I loop on R_ref, filtered bias lines, PMOS common-mode returns |
+| dac_ref | V-to-I loop of an NMOS replica on R_ref, whose folded-cascode amplifier and start-up booster drive the array gates; cascode bias, PMOS common-mode returns |
 | bias | mirrors of the bench current ibias to every amplifier |
 | clock_tree | ck buffer and the retiming pulse ckd |
 | loop_filter, quantizer, feedback, stork_delta | parents that only instantiate leaves, kit R and C and wire estimates; feedback wires each cancellation gate to the opposite data phase |
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 15c5634, made on
-2026-12-21 with HOME unset, which ran `signoff run` on both configurations and exited 0. Later
-commits change only documents and the project's own pending rows. Every whole-modulator row is
-simulated on the schematic netlists of the transistors with estimated wire loads, every testbench
-that holds dac_main simulates its extracted netlist (capacitance only), and the model rows come
-from the Python model on block parameters that the same run simulated. The modulator's verdict
-was SIGNOFF OPEN, with 26 of 28 rows met and every failure on the pending list, and the three
-planted faults were caught. dac_main's verdict was SIGNOFF PASS (zero DRC errors in the kit's
-deck, LVS match, layout fault caught). The datasheet gives the same figures per corner with their
+The figures below come from one run of `.ci/run` in a fresh clone of commit afdae82, made on
+2026-12-22 with HOME unset, which ran `signoff run` on both configurations and exited 0. Later
+commits change only documents, plots and the project's own pending rows. Every whole-modulator row
+is simulated on the schematic netlists of the transistors with estimated wire loads, every
+testbench that holds dac_main simulates its extracted netlist (capacitance only), and the model
+rows come from the Python model on block parameters that the same run simulated. The modulator's
+verdict was SIGNOFF OPEN, with 27 of 29 rows met and every failure on the pending list. Two of the
+three planted faults were caught, and the third, aimed at model_sndr, is listed as pending because
+that row misses without it. dac_main's verdict was SIGNOFF PASS (zero DRC errors in the kit's deck,
+LVS match, layout fault caught). The datasheet gives the same figures per corner with their
 curves.
 
 ### 2.1 Rows of the specification
@@ -56,58 +57,62 @@ Each row lists the worst value over the corners that it names (tt, slow_hot, slo
 
 | Row | Figure | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
-| sndr | tone.sndr_db | >= 40 dB | 57.5 dB | tt | transistors, extracted dac_main |
-| power | tone.power_mw | <= 12 mW | 7.50 mW | tt | transistors, extracted dac_main |
-| dc_accuracy | dc.error_pct | <= 2 %FS | 1.14 %FS | slow_hot, +0.5 FS | transistors, extracted dac_main |
-| quantizer_range | dc.peak_fs | <= 1 FS | 0.868 FS | fast_cold, -0.5 FS | transistors, extracted dac_main |
-| startup | startup.settle_ns | <= 1000 ns | 455 ns | slow_hot | transistors, extracted dac_main |
-| glitch | glitch.charge_ratio | <= 0.333 | 0.277 | slow_cold | extracted dac_main |
-| dac_settling | settle.settle_ns | <= 1.1 ns | 0.987 ns | slow_hot | extracted dac_main |
-| dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.118 % | 30 seeds, tt | extracted dac_main |
-| dac_compliance | compliance.margin_mv | >= 0 mV | 339 mV | slow_cold | extracted dac_main |
-| ota1, ota2, summer stability | differential phase margin | >= 45 deg | 50.2, 52.4, 88.4 deg | slow_cold | transistors |
+| sndr | tone.sndr_db | >= 40 dB | 63.2 dB | tt | transistors, extracted dac_main |
+| power | tone.power_mw | <= 12 mW | 7.63 mW | tt | transistors, extracted dac_main |
+| dc_accuracy | dc.error_pct | <= 2 %FS | 0.71 %FS | tt and fast_cold | transistors, extracted dac_main |
+| quantizer_range | dc.peak_fs | <= 1 FS | 0.857 FS | fast_cold, +0.5 FS | transistors, extracted dac_main |
+| startup | startup.settle_ns | <= 1000 ns | 847 ns | slow_hot | transistors, extracted dac_main |
+| glitch | glitch.charge_ratio | <= 0.333 | 0.287 | slow_cold | extracted dac_main |
+| dac_settling | settle.settle_ns | <= 1.1 ns | 0.991 ns | slow_hot | extracted dac_main |
+| dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.109 % | 30 seeds, tt | extracted dac_main |
+| dac_compliance | compliance.margin_mv | >= 0 mV | 335 mV | slow_cold | extracted dac_main |
+| ota1, ota2, summer stability | differential phase margin | >= 45 deg | 50.2, 52.4, 88.5 deg | slow_cold | transistors |
 | ota1, ota2, summer cm stability | common-mode phase margin | >= 45 deg | 67.2, 73.4, 97.8 deg | fast_cold | transistors |
-| dac_ref_stability | phase margin | >= 45 deg | 67.8 deg | slow_cold | transistors |
-| model_sndr | model.peak_sndr_db | >= 58 dB | 58.3 dB | slow_hot | model |
-| model_swing1 | swing.x1_error_pct | <= 10 % | 17.5 %, missed | slow_cold | model against transistors |
-| model_swing2 | swing.x2_error_pct | <= 10 % | 21.9 %, missed | tt | model against transistors |
-| model_im3 (stretch) | model.im3_dbc | >= 65 dBc | 74.9 dBc, none at fast_cold | slow_hot | model |
-| model_sndr_stretch (stretch) | model.peak_sndr_db | >= 62 dB | 58.3 dB, missed, none at fast_cold | slow_hot | model |
+| dac_ref_stability | phase margin | >= 45 deg | 57.6 deg | slow_cold | transistors |
+| model_sndr | model.peak_sndr_db | >= 58 dB | 57.4 dB, missed | slow_hot | model |
+| model_swing1 | swing.x1_error_pct | <= 10 % | 3.7 % | tt | model against transistors |
+| model_swing2 | swing.x2_error_pct | <= 10 % | 11.5 %, missed | tt | model against transistors |
+| model_im3 (stretch) | model.im3_dbc | >= 65 dBc | 68.7 dBc | fast_cold | model |
+| model_sndr_stretch (stretch) | model.peak_sndr_db | >= 62 dB | 57.4 dB, missed | slow_hot | model |
 | logic_bench | encoder.failures | 0 | 0 | RTL, Icarus | logic |
 | logic_reset | encoder.unknown_outputs | 0 | 0 | RTL, Icarus | logic |
 | flow_setup, flow_hold | flow.*_slack_ns | >= 0 ns | 1.134, 0.124 ns | slow, fast | routed encoder |
 | flow_violations | flow.violations | 0 | 0 | | routed encoder |
-| dc_mismatch_pos, _neg (project rows) | dcerror.error_*_pct | sigma <= 0.333 %FS | 0.252, 0.260 %FS | 30 seeds, tt | transistors |
-| dac_ref_slow_start (project row) | startup_slow.ref_error_pct | <= 2 % | 0.16 % | fast_cold | transistors |
-| tone_corners (project row) | swing.sndr_db | >= 50 dB | 51.7 dB | slow_cold | transistors, extracted dac_main |
+| dc_mismatch_pos, _neg (project rows) | dcerror.error_*_pct | sigma <= 0.333 %FS | 0.206, 0.263 %FS | 30 seeds, tt | transistors |
+| dac_current_start (project row) | dac_start.settle_ns | <= 1000 ns | 711 ns | fast_cold | transistors, extracted dac_main |
+| dac_ref_slow_start (project row) | startup_slow.ref_error_pct | <= 2 % | 0.086 % | slow_hot | transistors |
+| tone_corners (project row) | swing.sndr_db | >= 50 dB | 55.7 dB | slow_cold | transistors, extracted dac_main |
 
-The model bench stopped at fast_cold on a singular-matrix note in its static testbench, so the
-two stretch rows and the model's parameters are missing there (model_fast_cold in
-signoff/pending).
+The start-up row counts from the start of a 100 ns ramp of supply, references and ibias, with the
+input at vcm, and holds the output common modes of the three amplifiers within 30 mV of vcm, the
+main DAC current within 1% of vrefp - vrefn over R_ref, read at its replica in dac_ref, and the
+code converting. The DAC current is the last to settle at every corner: 757, 847, 761 and 839 ns
+at tt, slow_hot, slow_cold and fast_cold. The dac_start testbench (bias, dac_ref and both arrays at
+full-scale code, outputs at vcm) reads the main array's own current within 1% of its final value
+after 679, 563, 677 and 711 ns and the fast array's after 599 to 701 ns. At the hot crossings of
+process, supply and passives it reads up to 1.40 us (crossing_dac_start in signoff/pending).
 
-The tone record reads 57.5, 56.6, 51.7 and 65.2 dB at tt, slow_hot, slow_cold and fast_cold (swing
-testbench), and the model run closed loop on the same records reads 55.8, 59.3, 63.2 and 64.1 dB.
+The model bench gave parameters and figures at all four corners. model_sndr reads 57.4 dB at
+slow_hot on one mismatch draw at a fixed seed, which moved with the devices added to dac_ref
+(stork-delta design failures, section 9.1), so the row and the planted fault aimed at it stand
+in signoff/pending.
+
+The tone record reads 63.2, 60.2, 55.7 and 64.9 dB at tt, slow_hot, slow_cold and fast_cold (swing
+testbench), and the model run closed loop on the same records reads 54.9, 51.0, 54.5 and 64.2 dB.
 A single 256-cycle record moves by several dB with small changes in the loop, so these figures
 are one draw each. The slow_cold record had read 38.6 dB while a decision that the latch made late
 could be cut off at the end of a short ckd pulse. The pulse now lasts until shortly before the
 latch resets (stork-delta design failures, section 7.3).
 
 The four rows of the main DAC are given on the extracted array and, for comparison, on its
-schematic without wire loads (`signoff sim ... --schematic`).
+schematic without wire loads (`signoff sim ... --schematic` on commit afdae82).
 
 | Row | Figure | Limit | Extracted, worst at | Schematic, worst at |
 |---|---|---|---|---|
-| glitch | glitch.charge_ratio | <= 0.333 | 0.277 (slow_cold) | 0.324 (fast_cold) |
-| dac_settling | settle.settle_ns | <= 1.1 ns | 0.987 ns (slow_hot) | 0.977 ns (slow_hot) |
-| dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.118 % (30 seeds, tt) | 0.110 % (30 seeds, tt) |
-| dac_compliance | compliance.margin_mv | >= 0 mV | 339 mV (slow_cold) | 339 mV (slow_cold) |
-
-The schematic figures of glitch and settling come from `signoff sim` of the two testbenches with
-`--schematic` on commit 021ef72, whose circuits match the CI run's but for ota1 and ota2, which
-these testbenches do not hold. The mismatch and compliance figures are those of the previous
-release. The settling row, missed at slow_cold by 24 ps before, is met at every corner since the
-falling edge of the longer ckd pulse left the settling window and was made slow (stork-delta
-design failures, section 6.1).
+| glitch | glitch.charge_ratio | <= 0.333 | 0.287 (slow_cold) | 0.322 (fast_cold) |
+| dac_settling | settle.settle_ns | <= 1.1 ns | 0.991 ns (slow_hot) | 0.982 ns (slow_hot) |
+| dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.109 % (30 seeds, tt) | 0.113 % (30 seeds, tt) |
+| dac_compliance | compliance.margin_mv | >= 0 mV | 335 mV (slow_cold) | 335 mV (slow_cold) |
 
 ![Output spectrum](doc/spectrum_tone.png)
 
@@ -126,53 +131,45 @@ its far side, and carry 9.87 and 9.89 fF to vss and 0.01 and 0.02 fF to vbc (ext
 
 The DC accuracy row (2 %FS) is budgeted as 1 %FS of systematic error over the corners and 1 %FS
 for three sigma of mismatch at tt. The systematic part is the worst error of the dc testbench,
-1.14 %FS at slow_hot and +0.5 FS. The mismatch part comes from the dcerror testbench (integrator
-1's own network, ota1 with a resistive feedback, dac_ref and dac_main at static codes), 30 seeds
-at tt.
+0.71 %FS at tt (-0.5 FS) and at fast_cold (both signs). The mismatch part comes from the dcerror
+testbench (integrator 1's own network, ota1 with a resistive feedback, dac_ref and dac_main at
+static codes), 30 seeds at tt.
 
 | Part | Sigma | Source |
 |---|---|---|
-| Static error at +0.5 FS, all parts | 0.252 %FS (project row dc_mismatch_pos, at most 0.333) | dcerror, 30 seeds |
-| Static error at -0.5 FS, all parts | 0.260 %FS (project row dc_mismatch_neg, at most 0.333) | dcerror, 30 seeds |
+| Static error at +0.5 FS, all parts | 0.206 %FS (project row dc_mismatch_pos, at most 0.333) | dcerror, 30 seeds |
+| Static error at -0.5 FS, all parts | 0.263 %FS (project row dc_mismatch_neg, at most 0.333) | dcerror, 30 seeds |
 
-The sum is 1.14 + 3 x 0.26 = 1.92 %FS against 2 %FS, so the budget holds in total, but the
-systematic part exceeds its 1 %FS share at slow_hot and the row stays open in signoff/pending. At
-tt the dc testbench reads 0.71 %FS, which leaves 1.29 %FS. The figure moves in steps of 1/7 %FS
-and by one or two steps with changes elsewhere in the loop: the same testbench read 1.43 %FS on
-commit 76c56c3 and 1.29 %FS on commit 0550f07 (signoff sim at slow_hot alone).
-The static full-scale error is small (0.07, -0.41,
-0.06 and 0.26% at tt, slow_hot, slow_cold and fast_cold, dcerror testbench, extracted dac_main),
-and the rest comes from two causes (stork-delta design failures, sections 4.6 and 4.7). vbn
-recovers from the start of the record through the gm of the replica diode alone, with about
-0.5 us at slow_hot, which costs 0.71 %FS there at +0.5 FS. The summer's R_b also loads the
-100 Ohm input source, and R_g returns the DC that x2 holds, which together give about 0.7 %FS of
-gain error at every corner. A replica at 16 I_u with a 90 uA amplifier tail brought slow_hot to
-0.71 %FS with start-up and stability met, but the model bench read 57.88 dB at slow_hot against
-its 58 dB row, and the change was not kept. The whole dc testbench was run at three mismatch
-seeds outside CI (`make dc-seeds`, six runs at tt) on commit 0cd3d72, with the schematic
-transistors and the extracted dac_main. The errors were 1.14, 0.71 and 0.71 %FS at -0.5 FS and
-1.14, 1.14 and 1.00 %FS at +0.5 FS, with quantizer peaks of 0.69 to 0.89 FS. The same run on an
-earlier design and the dac_main schematic had read up to 2.00 %FS.
+The sum is 0.71 + 3 x 0.263 = 1.50 %FS against 2 %FS, and each part is within its share. The
+dc figure moves in steps of 1/7 %FS and by one or two steps with changes elsewhere in the loop.
+It read 1.14 %FS at slow_hot in the previous release, when vbn recovered from the first decisions
+of the record through the gm of a replica diode with about 0.5 us (stork-delta design failures,
+section 4.6); the dac_ref amplifier now drives vbn, and slow_hot reads 0.57 %FS. The summer's R_b
+loads the 100 Ohm input source, and R_g returns the DC that x2 holds, which together give about
+0.7 %FS of gain error at every corner (section 4.7). The whole dc testbench was last run at three
+mismatch seeds outside CI (`make dc-seeds`) on commit 0cd3d72, before the new dac_ref, where it
+read 0.71 to 1.14 %FS at tt.
 
 ### 2.4 Model
 
 The model bench simulates at each corner the AC of both OTAs in their integrators, the integrator
 steps, the summer's AC, the DAC current centroid after clk, dac_ref with dac_main at DC, ota1's
 offset, a threshold search of the seven comparators, the seven unit currents and the input noise
-(.noise, an estimate), and runs the model on them. It reads a peak SNDR of 61.2, 58.3 and 60.1 dB
-and an IM3 of 78.0, 74.9 and 77.7 dBc at tt, slow_hot and slow_cold. At fast_cold its static
-testbench logged a singular matrix during gmin stepping, which the bench counts as a failed
-simulation, so it printed no figure there (model_fast_cold in signoff/pending). The slow_hot
-figure meets its 58 dB row by 0.3 dB on one mismatch draw. The estimated input noise of 151 to
-176 uV rms exceeds the 131 uV of the noise budget, mostly from the common-mode returns of dac_ref,
-and a quieter return was tried and not kept (stork-delta design failures, section 7.4).
+(.noise, an estimate), and runs the model on them. It reads a peak SNDR of 61.6, 57.4, 58.5 and
+63.8 dB and an IM3 of 71.1, 73.7, 81.7 and 68.7 dBc at tt, slow_hot, slow_cold and fast_cold. The
+thresholds, unit currents and ota1 offset are one mismatch draw at a fixed seed, and the kit draws
+them in the order of the devices in each deck, so any device added to a block ahead of them moves
+the draw. The slow_hot figure read 58.3 dB in the previous release and 57.4 dB now, and the same
+block parameters read 57.9 dB on the previous draw. The estimated input noise of 152 to 176 uV rms
+exceeds the 131 uV of the noise budget, mostly from the common-mode returns of dac_ref, and a
+quieter return was tried and not kept (stork-delta design failures, section 7.4).
 
 The swing testbench compares the integrators' peak swing of the transistor tone record with the
-model run closed loop on the same input. x1 agrees within 9.7% at tt and 1.1% at slow_hot and
-misses by 17.5% at slow_cold and 16.6% at fast_cold, and x2 agrees within 8.6% at slow_hot and
-fast_cold but misses by 21.9% at tt and 15.9% at slow_cold. The figures moved by 10% or more with
-each change to the loop in this release, and the model's own x1 peak moves by about 9% with its
-jitter seed alone. The causes tried so far are recorded in stork-delta design failures, section 7.1.
+model run closed loop on the same input. x1 agrees within 0.9 to 3.7% at every corner, and x2
+within 1.7 to 7.5% at slow_hot, slow_cold and fast_cold but misses by 11.5% at tt. The figures
+move by 10% or more with changes to the loop that leave the integrators alone (x2 read 21.9% at tt
+in the previous release), and the model's own x1 peak moves by about 9% with its jitter seed
+alone. The causes tried so far are recorded in stork-delta design failures, section 7.1.
 
 ### 2.5 Output encoder
 
@@ -186,25 +183,25 @@ output delay of 0.5 ns.
 ### 2.6 Open rows and parts
 
 signoff/pending lists every row and part that is not met, each with its reason and attempts. The
-binding rows among them are the two swing rows. The others are the crossed corners that miss
-(quantizer range at slow_cold_fast_rc, DAC settling and glitch at slow_cold_fast_rc, compliance
-at fast_hot_slow_rc), the DC error budget and the noise budget.
+binding rows among them are model_swing2 and model_sndr, with the planted fault aimed at
+model_sndr. The others are the crossed corners that miss (quantizer range and glitch at
+slow_cold_fast_rc, compliance at fast_hot_slow_rc, the DAC current after power-up at the hot
+crossings) and the noise budget.
 
 ### 2.7 Run time
 
-.ci/run took 2358 s of wall time on 8 cores. Its runs used 13102 s of CPU in all: 12659 s for the
-modulator's sign-off (including the reruns of three planted faults), 353 s for the drawn array's,
-39 s for the build and 51 s for the tests. Spread over two cores that projects to 109 minutes,
-within the 120-minute limit but over the 100-minute aim, and ci_time stands in signoff/pending.
-The previous release measured 11232 s (94 minutes). A whole-modulator transient of 300 cycles took
-677 to 909 s of CPU in the swing testbench of this run, with about as many runs as cores, against
-497 to 583 s before. The slow falling edge of the longer ckd pulse accounts for the increase:
-the swing testbench on commit 021ef72, which changed only the clock tree, took 694 to 873 s a tone
-run. The model bench took 78 to 95 s of CPU a corner for its block simulations and about 1 s for
-the model. Whole-modulator transients run with trtol 10. A step cap of 200 ps in place of 100 ps
-took as long in wall time on a tone and two dc runs and was not kept, and a dc record settled for
-24 cycles in place of 44 left the start-up in the quantizer peak (stork-delta design failures,
-section 2.4).
+.ci/run took 1707 s of wall time on 8 cores. Its runs used 10494 s of CPU in all: 10180 s for the
+modulator's sign-off (including the reruns of three planted faults), 251 s for the drawn array's,
+24 s for the build and 40 s for the tests. Spread over two cores that projects to 87 minutes,
+within the 100-minute aim. The CI run of commit 9792a41 logged the same 10180 s for the
+modulator's sign-off on a slightly different dac_ref, a repeat that was not looked into. A
+whole-modulator tone run of 300 cycles took 507 to 592 s of CPU in the swing testbench of this
+run, against 677 to 909 s in the previous release; the startup record now runs to 1.1 us, which
+the start-up row needs in order to reach its 1000 ns limit. The model bench took 63 to 99 s of CPU
+a corner for its block simulations and about 1 s for the model. Whole-modulator transients run
+with trtol 10. A step cap of 200 ps in place of 100 ps took as long in wall time on a tone and two
+dc runs and was not kept, and a dc record settled for 24 cycles in place of 44 left the start-up
+in the quantizer peak (stork-delta design failures, section 2.4).
 
 ## 3. Setting up and running
 
@@ -214,7 +211,7 @@ Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means 
 is on the pending list in signoff/pending.
 
 ```
-make tone     # installs requirements.txt, builds the array, runs the tone bench at tt (about 14 minutes)
+make tone     # installs requirements.txt, builds the array, runs the tone bench at tt (about 10 minutes)
 make test     # installs requirements.txt, runs the measurement, model and logic tests
 ```
 
