@@ -619,8 +619,8 @@ the list. The binding rows that are open are the following.
      - 57.4 dB at slow_hot
      - at least 58 dB
      - the model takes its thresholds, unit currents and offset from one mismatch draw at a
-       fixed seed, which moved with the devices added to dac_ref; the same block parameters read
-       57.9 dB on the previous draw. The planted fault aimed at this row is open with it.
+       fixed seed, and that draw decides the row; the same block parameters read 57.9 dB on
+       another draw. The planted fault aimed at this row is open with it.
    * - model_swing2
      - 11.5% at tt
      - at most 10%

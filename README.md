@@ -142,10 +142,7 @@ static codes), 30 seeds at tt.
 
 The sum is 0.71 + 3 x 0.263 = 1.50 %FS against 2 %FS, and each part is within its share. The
 dc figure moves in steps of 1/7 %FS and by one or two steps with changes elsewhere in the loop.
-It read 1.14 %FS at slow_hot in the previous release, when vbn recovered from the first decisions
-of the record through the gm of a replica diode with about 0.5 us (stork-delta design failures,
-section 4.6); the dac_ref amplifier now drives vbn, and slow_hot reads 0.57 %FS. The summer's R_b
-loads the 100 Ohm input source, and R_g returns the DC that x2 holds, which together give about
+The summer's R_b loads the 100 Ohm input source, and R_g returns the DC that x2 holds, which together give about
 0.7 %FS of gain error at every corner (section 4.7). The whole dc testbench was last run at three
 mismatch seeds outside CI (`make dc-seeds`) on commit 0cd3d72, before the new dac_ref, where it
 read 0.71 to 1.14 %FS at tt.
@@ -159,17 +156,16 @@ offset, a threshold search of the seven comparators, the seven unit currents and
 63.8 dB and an IM3 of 71.1, 73.7, 81.7 and 68.7 dBc at tt, slow_hot, slow_cold and fast_cold. The
 thresholds, unit currents and ota1 offset are one mismatch draw at a fixed seed, and the kit draws
 them in the order of the devices in each deck, so any device added to a block ahead of them moves
-the draw. The slow_hot figure read 58.3 dB in the previous release and 57.4 dB now, and the same
-block parameters read 57.9 dB on the previous draw. The estimated input noise of 152 to 176 uV rms
+the draw. One draw decides model_sndr: the same block parameters read 57.9 dB on another draw
+(stork-delta design failures, section 9.1). The estimated input noise of 132 to 176 uV rms
 exceeds the 131 uV of the noise budget, mostly from the common-mode returns of dac_ref, and a
 quieter return was tried and not kept (stork-delta design failures, section 7.4).
 
 The swing testbench compares the integrators' peak swing of the transistor tone record with the
 model run closed loop on the same input. x1 agrees within 0.9 to 3.7% at every corner, and x2
 within 1.7 to 7.5% at slow_hot, slow_cold and fast_cold but misses by 11.5% at tt. The figures
-move by 10% or more with changes to the loop that leave the integrators alone (x2 read 21.9% at tt
-in the previous release), and the model's own x1 peak moves by about 9% with its jitter seed
-alone. The causes tried so far are recorded in stork-delta design failures, section 7.1.
+move by 10% or more with changes to the loop that leave the integrators alone, and the model's
+own x1 peak moves by about 9% with its jitter seed alone. The causes tried so far are recorded in stork-delta design failures, section 7.1.
 
 ### 2.5 Output encoder
 
@@ -194,10 +190,11 @@ crossings) and the noise budget.
 modulator's sign-off (including the reruns of three planted faults), 251 s for the drawn array's,
 24 s for the build and 40 s for the tests. Spread over two cores that projects to 87 minutes,
 within the 100-minute aim. The CI run of commit 9792a41 logged the same 10180 s for the
-modulator's sign-off on a slightly different dac_ref, a repeat that was not looked into. A
+modulator's sign-off on a slightly different dac_ref, a repeat that was not looked into, so the
+split between the benches rests on the tone runs below. A
 whole-modulator tone run of 300 cycles took 507 to 592 s of CPU in the swing testbench of this
-run, against 677 to 909 s in the previous release; the startup record now runs to 1.1 us, which
-the start-up row needs in order to reach its 1000 ns limit. The model bench took 63 to 99 s of CPU
+run. The startup record runs to 1.1 us, so that the start-up row can read up to its 1000 ns
+limit. The model bench took 63 to 99 s of CPU
 a corner for its block simulations and about 1 s for the model. Whole-modulator transients run
 with trtol 10. A step cap of 200 ps in place of 100 ps took as long in wall time on a tone and two
 dc runs and was not kept, and a dc record settled for 24 cycles in place of 44 left the start-up
