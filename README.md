@@ -165,7 +165,8 @@ The swing testbench compares the integrators' peak swing of the transistor tone 
 model run closed loop on the same input. x1 agrees within 0.9 to 3.7% at every corner, and x2
 within 1.7 to 7.5% at slow_hot, slow_cold and fast_cold but misses by 11.5% at tt. The figures
 move by 10% or more with changes to the loop that leave the integrators alone, and the model's
-own x1 peak moves by about 9% with its jitter seed alone. The causes tried so far are recorded in stork-delta design failures, section 7.1.
+own x1 peak moves by about 9% with its jitter seed alone. The causes tried so far are recorded in
+stork-delta design failures, section 7.1.
 
 ### 2.5 Output encoder
 
