@@ -39,9 +39,10 @@ Every block is a hand-written SPICE subcircuit in circuits/. The clock, the supp
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit afdae82, made on
-2026-12-22 with HOME unset, which ran `signoff run` on both configurations and exited 0. Later
-commits change only documents, plots and the project's own pending rows. Every whole-modulator row
+The figures below come from one run of `.ci/run` in a fresh clone of commit 4877621, made on
+2026-12-22 with HOME unset, which ran `signoff run` on both configurations and exited 0; a run on
+commit afdae82, whose circuits and testbenches are the same, gave the same figures. Later commits
+change only documents and the project's own pending rows. Every whole-modulator row
 is simulated on the schematic netlists of the transistors with estimated wire loads, every
 testbench that holds dac_main simulates its extracted netlist (capacitance only), and the model
 rows come from the Python model on block parameters that the same run simulated. The modulator's
@@ -187,19 +188,19 @@ crossings) and the noise budget.
 
 ### 2.7 Run time
 
-.ci/run took 1707 s of wall time on 8 cores. Its runs used 10494 s of CPU in all: 10180 s for the
-modulator's sign-off (including the reruns of three planted faults), 251 s for the drawn array's,
-24 s for the build and 40 s for the tests. Spread over two cores that projects to 87 minutes,
-within the 100-minute aim. The CI run of commit 9792a41 logged the same 10180 s for the
-modulator's sign-off on a slightly different dac_ref, a repeat that was not looked into, so the
-split between the benches rests on the tone runs below. A
-whole-modulator tone run of 300 cycles took 507 to 592 s of CPU in the swing testbench of this
-run. The startup record runs to 1.1 us, so that the start-up row can read up to its 1000 ns
-limit. The model bench took 63 to 99 s of CPU
-a corner for its block simulations and about 1 s for the model. Whole-modulator transients run
-with trtol 10. A step cap of 200 ps in place of 100 ps took as long in wall time on a tone and two
-dc runs and was not kept, and a dc record settled for 24 cycles in place of 44 left the start-up
-in the quantizer peak (stork-delta design failures, section 2.4).
+.ci/run on commit 4877621 took 1922 s of wall time on 8 cores with nothing else running. Its runs
+used 11227 s of CPU in all: 10838 s for the modulator's sign-off (including the reruns of three
+planted faults), 297 s for the drawn array's, 42 s for the build and 51 s for the tests. Spread
+over two cores that projects to 94 minutes, within the 120-minute limit but 227 s over the
+11000 s budget, so ci_time stands in signoff/pending. The runs on commits 9792a41 and afdae82,
+made while other simulations shared the machine, logged 10542 and 10494 s. A whole-modulator
+tone run of 300 cycles took 495 to 633 s of CPU in the swing testbench, and the model bench 74 to
+93 s a corner for its block simulations and about 1 s for the model. The startup record runs to
+1.1 us, so that the start-up row can read up to its 1000 ns limit, which costs about 80% more than
+the 0.6 us it had. Whole-modulator transients run with trtol 10. A step cap of 200 ps in place of
+100 ps took as long in wall time on a tone and two dc runs and was not kept, and a dc record
+settled for 24 cycles in place of 44 left the start-up in the quantizer peak (stork-delta design
+failures, section 2.4).
 
 ## 3. Setting up and running
 
