@@ -637,9 +637,10 @@ these yet.
 =======
 
 Every figure of sections 4 to 8 comes from one run of the project's CI in a fresh clone of
-commit 4877621 on 2026-12-22 (a run on commit afdae82 gave the same figures), which ran `signoff run` on signoff/stork_delta.toml (verdict SIGNOFF
+commit 4877621 on 2026-12-22, which ran `signoff run` on signoff/stork_delta.toml (verdict SIGNOFF
 OPEN, 27 of 29 rows met, every failure on the pending list, two of three planted faults caught and
-the third listed as open) and on signoff/dac_main.toml (SIGNOFF PASS). The arrival times of t come
+the third listed as open) and on signoff/dac_main.toml (SIGNOFF PASS). A run on commit afdae82,
+whose circuits and testbenches are the same, gave the same figures. The arrival times of t come
 from `make tarrival` on commit 021ef72, whose comparator, ladder, bias and clock tree are those of
 the CI run. The model figures are from the Python model on the block parameters of that run, the
 whole-modulator figures from the schematic netlists with estimated wire loads, and every figure of
