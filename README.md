@@ -195,7 +195,9 @@ over two cores that projects to 94 minutes, within the 120-minute limit but 227 
 11000 s budget, so ci_time stands in signoff/pending. The runs on commits 9792a41 and afdae82,
 made while other simulations shared the machine, logged 10542 and 10494 s. A whole-modulator
 tone run of 300 cycles took 495 to 633 s of CPU in the swing testbench, and the model bench 74 to
-93 s a corner for its block simulations and about 1 s for the model. The startup record runs to
+93 s a corner for its block simulations and about 1 s for the model. signoff logs no CPU time for
+the deck testbenches (dc, startup, tone, the block testbenches), so their share of the 10838 s is
+not split out here. The startup record runs to
 1.1 us, so that the start-up row can read up to its 1000 ns limit, which costs about 80% more than
 the 0.6 us it had. Whole-modulator transients run with trtol 10. A step cap of 200 ps in place of
 100 ps took as long in wall time on a tone and two dc runs and was not kept, and a dc record
