@@ -10,11 +10,13 @@ CROSSINGS        := benches/dev/crossings.toml
 TARRIVAL         := benches/dev/tarrival.toml
 TARRIVAL_CORNERS := tt,slow_hot,slow_cold,fast_cold
 CROSSING_CORNERS := slow_cold,fast_hot_low,slow_cold_fast_rc,fast_hot_slow_rc
+SUPPLY_CORNERS   := typical_cold_low,typical_cold_high,typical_hot_low,typical_hot_high,slow_cold_high
+GLITCH_CORNERS   := $(CROSSING_CORNERS),$(SUPPLY_CORNERS),slow_hot_high,fast_cold_low,fast_hot_high
 SCRATCH          ?= /tmp/stork-delta-values
 
 SETUP   := build/.requirements
 
-.PHONY: all setup build tables gds layout-plot test tone bench signoff dc-seeds loop crossings \
+.PHONY: all setup build tables gds layout-plot test tone bench signoff dc-seeds loop crossings glitch-crossings \
         stability-follow encoder-vectors tarrival flow plots clean
 
 all: build test
@@ -73,8 +75,13 @@ crossings: gds
 	signoff sim $(CROSSINGS) dc --corner $(CROSSING_CORNERS) --at dc_fs=-0.5,0.5 -j 3 || status=1; \
 	signoff sim $(CROSSINGS) stability filter_ota compliance startup_slow dac_start dacmatch \
 	    --corner $(CROSSING_CORNERS) -j 3 || status=1; \
-	signoff sim $(CROSSINGS) settle glitch --corner $(CROSSING_CORNERS) -j 3 || status=1; \
+	signoff sim $(CROSSINGS) settle --corner $(CROSSING_CORNERS) -j 3 || status=1; \
+	signoff sim $(CROSSINGS) glitch --corner $(GLITCH_CORNERS) -j 3 || status=1; \
 	exit $$status
+
+# The glitch testbench alone at every crossing of supply, temperature and device corner.
+glitch-crossings: gds
+	signoff sim $(CROSSINGS) glitch --corner $(GLITCH_CORNERS) -j 3
 
 # A scratch copy with C1 and R_F changed must move a stability figure.
 stability-follow:

@@ -221,11 +221,27 @@ ctn     stn     0   1p
 * six decisions and the edge that closes the last one
 .tran 2p {first+6*period+0.1n} 0 20p
 .save v(xdriven.clk) i(vsdp) i(vsdn) i(vstp) i(vstn)
+.save v(d0) v(db0) v(d1) v(db1) v(d2) v(db2) v(d3) v(db3) v(d4) v(db4) v(d5) v(db5) v(d6) v(db6)
+.save v(td0) v(tdb0) v(td1) v(tdb1) v(td2) v(tdb2) v(td3) v(tdb3) v(td4) v(tdb4) v(td5) v(tdb5) v(td6) v(tdb6)
 
 .control
 run
 let idriven = i(vsdp) - i(vsdn)
 let itied = i(vstp) - i(vstn)
-wrdata glitch.txt v(xdriven.clk) idriven itied
+let gate0 = v(d0) - v(db0)
+let gate1 = v(d1) - v(db1)
+let gate2 = v(d2) - v(db2)
+let gate3 = v(d3) - v(db3)
+let gate4 = v(d4) - v(db4)
+let gate5 = v(d5) - v(db5)
+let gate6 = v(d6) - v(db6)
+let tgate0 = v(td0) - v(tdb0)
+let tgate1 = v(td1) - v(tdb1)
+let tgate2 = v(td2) - v(tdb2)
+let tgate3 = v(td3) - v(tdb3)
+let tgate4 = v(td4) - v(tdb4)
+let tgate5 = v(td5) - v(tdb5)
+let tgate6 = v(td6) - v(tdb6)
+wrdata glitch.txt v(xdriven.clk) idriven itied gate0 gate1 gate2 gate3 gate4 gate5 gate6 tgate0 tgate1 tgate2 tgate3 tgate4 tgate5 tgate6
 .endc
 .end

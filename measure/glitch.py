@@ -4,9 +4,11 @@
 """usage: python3 -m measure.glitch [folder]
 
 Reads glitch.txt (wrdata of v(clk), the differential output current of the
-array with its cancellation driven and that of the array with it tied off) and
+array with its cancellation driven and that of the array with it tied off, then
+d - db of the seven units of the driven array and of the tied-off array) and
 prints driven_fc, tied_fc and charge_ratio. Each array has a quantizer of its
-own, so both records must make the same code steps in the same periods.
+own, so both records must make the same code steps in the same periods, and the
+d and db lines of their switching units must cross at the same instant.
 """
 
 import sys
@@ -16,81 +18,132 @@ import numpy as np
 from measure.records import MeasurementError, figure, read_wrdata, rising_crossings, run_folder
 
 RECORD_FILE = "glitch.txt"
+UNITS = 7
+VECTORS = 3 + 2 * UNITS
 SETTLED_WINDOW = 0.2e-9
 LEAST_STEP = 3e-6
 STEP_AGREEMENT = 0.05
+INSTANT_AGREEMENT = 2e-12
 
 
-def step_charges(time, clk, current):
-    """Charge error of every code step, one entry a clock period that changes the code."""
-    return code_steps(time, clk, current)[2]
+def settled(time, wave, instant):
+    """Mean of wave over the settled window that ends at instant."""
+    window = (time > instant - SETTLED_WINDOW) & (time <= instant)
+    if not np.any(window):
+        raise MeasurementError("no samples before %.3g s" % instant)
+    return np.mean(wave[window])
 
 
-def code_steps(time, clk, current):
-    """Periods that change the code, their current steps and their charge errors.
+def last_crossing(t, wave, level, rising):
+    """Last instant at which wave enters the side of level that it ends on."""
+    outside = np.nonzero((wave > level) != rising)[0]
+    if len(outside) == 0 or outside[-1] == len(wave) - 1:
+        return None
+    k = outside[-1] + 1
+    return t[k - 1] + (level - wave[k - 1]) / (wave[k] - wave[k - 1]) * (t[k] - t[k - 1])
 
-    The ideal current is a sharp step between the settled values at the two clock
-    edges, placed where the current last crosses halfway. A clean symmetric
-    transition therefore reads zero, and any charge that a gate couples in is
-    counted with its sign.
+
+def switch_instant(time, start, stop, gates):
+    """Mean instant in (start, stop] at which d and db of the switching units cross.
+
+    gates holds d - db of every unit; a unit switches when its sign differs at
+    the two clock edges. None when no unit switches in the period.
     """
+    inside = (time >= start) & (time <= stop)
+    instants = []
+    for unit, gate in enumerate(gates):
+        before, after = settled(time, gate, start), settled(time, gate, stop)
+        if (before > 0) == (after > 0):
+            continue
+        instant = last_crossing(time[inside], gate[inside], 0.0, after > 0)
+        if instant is None:
+            raise MeasurementError("d and db of unit %d never cross after %.3g s" % (unit, start))
+        instants.append(instant)
+    return float(np.mean(instants)) if instants else None
+
+
+def code_steps(time, clk, current, gates):
+    """Periods that change the code, as (period, start, stop, before, after, instant).
+
+    instant is where d and db of the switching units cross. A period in which
+    the current steps needs switching units, and switching units need a step.
+    """
+    if len(gates) != UNITS:
+        raise MeasurementError("the record holds %d gate lines, expected %d" % (len(gates), UNITS))
     edges = rising_crossings(time, clk, 0.5 * np.max(clk))
     if len(edges) < 3:
         raise MeasurementError("the record holds fewer than three clock edges")
-
-    def settled(instant):
-        window = (time > instant - SETTLED_WINDOW) & (time <= instant)
-        if not np.any(window):
-            raise MeasurementError("no samples before %.3g s" % instant)
-        return np.mean(current[window])
-
-    periods, steps, charges = [], [], []
+    steps = []
     for period, (start, stop) in enumerate(zip(edges[:-1], edges[1:])):
-        before, after = settled(start), settled(stop)
-        if abs(after - before) < LEAST_STEP:
-            continue
-        inside = (time >= start) & (time <= stop)
-        t, i = time[inside], current[inside]
-        halfway = 0.5 * (before + after)
-        # last entry into the final side, so that a spike ahead of the step is not taken for it
-        outside = np.nonzero(np.sign(i - halfway) != np.sign(after - before))[0]
-        if len(outside) == 0 or outside[-1] == len(i) - 1:
-            raise MeasurementError("a code step at %.3g s never settles past halfway" % start)
-        k = outside[-1] + 1
-        switch = t[k - 1] + (halfway - i[k - 1]) / (i[k] - i[k - 1]) * (t[k] - t[k - 1])
-        ideal = before * (switch - t[0]) + after * (t[-1] - switch)
-        periods.append(period)
-        steps.append(after - before)
-        charges.append(np.trapezoid(i, t) - ideal)
-    if not charges:
+        before, after = settled(time, current, start), settled(time, current, stop)
+        instant = switch_instant(time, start, stop, gates)
+        stepped = abs(after - before) >= LEAST_STEP
+        if stepped and instant is None:
+            raise MeasurementError("the current steps at %.3g s but no unit switches" % start)
+        if instant is not None and not stepped:
+            raise MeasurementError("units switch at %.3g s but the current does not step" % start)
+        if stepped:
+            steps.append((period, start, stop, before, after, instant))
+    if not steps:
         raise MeasurementError("the record holds no code step")
-    return periods, np.array(steps), np.array(charges)
+    return steps
 
 
-def same_steps(time, clk, driven, tied):
-    """Charge errors of both records, once their code steps are found to agree."""
-    driven_periods, driven_steps, driven_charges = code_steps(time, clk, driven)
-    tied_periods, tied_steps, tied_charges = code_steps(time, clk, tied)
-    if driven_periods != tied_periods:
-        raise MeasurementError("the arrays step in different periods: %s and %s" % (driven_periods, tied_periods))
-    if np.any(np.abs(driven_steps - tied_steps) > STEP_AGREEMENT * np.abs(tied_steps)):
-        raise MeasurementError("the arrays make different code steps: %s and %s A" % (driven_steps, tied_steps))
-    return driven_charges, tied_charges
+def step_charge(time, current, start, stop, before, after, instant):
+    """Charge of current against a sharp step from before to after at instant.
+
+    Current that follows the step exactly reads zero; a coupled charge reads
+    with its sign, and a step late by dt reads -(after - before) * dt.
+    """
+    inside = (time >= start) & (time <= stop)
+    t, i = time[inside], current[inside]
+    if not t[0] < instant < t[-1]:
+        raise MeasurementError("the switching instant %.3g s lies outside its period" % instant)
+    ideal = before * (instant - t[0]) + after * (t[-1] - instant)
+    return np.trapezoid(i, t) - ideal
+
+
+def step_charges(time, clk, current, gates):
+    """Charge of every code step of one array, against its own gates' crossing."""
+    return np.array([step_charge(time, current, *step[1:]) for step in code_steps(time, clk, current, gates)])
+
+
+def same_steps(time, clk, driven, tied, driven_gates, tied_gates):
+    """Charges of both arrays against one instant a step, once their steps agree.
+
+    The instant is the mean of the two arrays' gate crossings, which must agree.
+    """
+    driven_steps = code_steps(time, clk, driven, driven_gates)
+    tied_steps = code_steps(time, clk, tied, tied_gates)
+    if [s[0] for s in driven_steps] != [s[0] for s in tied_steps]:
+        raise MeasurementError("the arrays step in different periods: %s and %s"
+                               % ([s[0] for s in driven_steps], [s[0] for s in tied_steps]))
+    driven_charges, tied_charges = [], []
+    for (_, start, stop, d0, d1, d_at), (_, _, _, t0, t1, t_at) in zip(driven_steps, tied_steps):
+        if abs((d1 - d0) - (t1 - t0)) > STEP_AGREEMENT * abs(t1 - t0):
+            raise MeasurementError("the arrays make different code steps at %.3g s: %.3g and %.3g A"
+                                   % (start, d1 - d0, t1 - t0))
+        if abs(d_at - t_at) > INSTANT_AGREEMENT:
+            raise MeasurementError("the arrays' gates cross %.3g ps apart at %.3g s" % ((d_at - t_at) * 1e12, start))
+        instant = 0.5 * (d_at + t_at)
+        driven_charges.append(step_charge(time, driven, start, stop, d0, d1, instant))
+        tied_charges.append(step_charge(time, tied, start, stop, t0, t1, instant))
+    return np.array(driven_charges), np.array(tied_charges)
 
 
 def worst(charges):
     return float(np.max(np.abs(charges)))
 
 
-def worst_charge(time, clk, current):
-    return worst(step_charges(time, clk, current))
+def worst_charge(time, clk, current, gates):
+    return worst(step_charges(time, clk, current, gates))
 
 
 def main(arguments):
     folder = run_folder(arguments)
     try:
-        time, (clk, driven, tied) = read_wrdata(folder / RECORD_FILE, 3)
-        driven_charges, tied_charges = same_steps(time, clk, driven, tied)
+        time, (clk, driven, tied, *gates) = read_wrdata(folder / RECORD_FILE, VECTORS)
+        driven_charges, tied_charges = same_steps(time, clk, driven, tied, gates[:UNITS], gates[UNITS:])
         driven_charge, tied_charge = worst(driven_charges), worst(tied_charges)
         if tied_charge <= 0:
             raise MeasurementError("the tied-off array shows no glitch to compare with")

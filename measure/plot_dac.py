@@ -35,7 +35,7 @@ def settle_curves(axes, runs):
 
 def glitch_curves(axes, runs):
     corner, folder = runs[0]
-    time, (clk, driven, tied) = read_wrdata(Path(folder) / glitch.RECORD_FILE, 3)
+    time, (clk, driven, tied, *_) = read_wrdata(Path(folder) / glitch.RECORD_FILE, glitch.VECTORS)
     edges = rising_crossings(time, clk, 0.5 * np.max(clk))
     window = (time >= edges[1]) & (time <= edges[min(len(edges) - 1, 5)])
     for wave, name in ((tied, "cancellation tied off"), (driven, "cancellation driven")):
