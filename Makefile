@@ -128,7 +128,7 @@ plots: layout-plot
 	    "Extracted dac_main driven by the schematic quantizer" \
 	    $(foreach corner,$(CORNERS),$(corner)=$(SPEC)/settle/$(corner))
 	$(PYTHON) -m measure.plot_dac glitch doc/dac_glitch.png \
-	    "Extracted dac_main, full-scale and smaller code steps" slow_cold=$(SPEC)/glitch/slow_cold
+	    "Extracted dac_main, full-scale and smaller code steps" fast_cold=$(SPEC)/glitch/fast_cold
 
 clean:
 	rm -rf build

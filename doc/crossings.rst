@@ -54,6 +54,61 @@ The crossed corners are listed in the following table.
      - wcs
      - Fast devices at the highest supply against RC 1.235.
 
+The glitch testbench is also run at the other crossings of supply and temperature with each
+device corner, where the passives follow the devices as in the sign-off corners. With slow_hot,
+slow_cold, fast_cold and fast_hot_low they make up all twelve combinations of 1.08 and 1.32 V,
+-40 and 125 C and tt, ss and ff devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 8 8 10
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temp.
+     - R, C, HBT
+   * - typical_cold_low
+     - tt
+     - 1.08 V
+     - -40 C
+     - typical
+   * - typical_cold_high
+     - tt
+     - 1.32 V
+     - -40 C
+     - typical
+   * - typical_hot_low
+     - tt
+     - 1.08 V
+     - 125 C
+     - typical
+   * - typical_hot_high
+     - tt
+     - 1.32 V
+     - 125 C
+     - typical
+   * - slow_cold_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - slow_hot_high
+     - ss
+     - 1.32 V
+     - 125 C
+     - wcs
+   * - fast_cold_low
+     - ff
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - fast_hot_high
+     - ff
+     - 1.32 V
+     - 125 C
+     - bcs
+
 2 Runs
 ======
 
@@ -64,9 +119,11 @@ simulations at a time. It issues these commands from the project root:
 
    signoff sim benches/dev/crossings.toml dc --corner CORNERS --at dc_fs=-0.5,0.5 -j 3
    signoff sim benches/dev/crossings.toml stability filter_ota compliance startup_slow dacmatch --corner CORNERS -j 3
-   signoff sim benches/dev/crossings.toml settle glitch --corner CORNERS -j 3
+   signoff sim benches/dev/crossings.toml settle --corner CORNERS -j 3
+   signoff sim benches/dev/crossings.toml glitch --corner CORNERS,SUPPLY_CORNERS -j 3
 
-CORNERS stands for the four names above, separated by commas. As in the sign-off configuration,
+CORNERS stands for the four names of the first table and SUPPLY_CORNERS for the eight of the
+second, separated by commas. ``make glitch-crossings`` runs the last command alone. As in the sign-off configuration,
 every testbench that holds dac_main simulates the netlist extracted from its drawn array
 (capacitance only), and the other blocks are schematic netlists with their estimated wire loads.
 Every run is the nominal sample with no mismatch, with the sign-off options (gear integration,
@@ -82,9 +139,9 @@ of one core on a shared host, and each of the other testbenches takes seconds to
 ----------
 
 The block figures of commit 0550f07 are given in the following table (the two rows of section 4.1
-were judged on commit 0cd3d72, which changes only the configuration). settle and glitch were run
-on commit 974bffb, the merge of the newest master with its longer ckd pulse (stork-delta design
-failures, section 7.3). Every figure comes from the
+were judged on commit 0cd3d72, which changes only the configuration). settle was run on commit
+974bffb, the merge of the newest master with its longer ckd pulse (stork-delta design failures,
+section 7.3), and glitch on commit 69c8f6c (section 4.2). Every figure comes from the
 schematic amplifiers, and those of compliance, dacmatch, settle, glitch and the dac_ref loop from
 the extracted dac_main. startup_slow holds dac_ref and bias alone. A figure that misses its row is
 marked "miss".
@@ -185,13 +242,13 @@ marked "miss".
      - 0.447
    * - glitch.charge_ratio
      - <= 0.333
-     - 0.277
-     - 0.163
-     - 0.367, miss
-     - 0.265
+     - 0.204
+     - 0.132
+     - 0.222
+     - 0.199
 
-Before the merge, on commit 0550f07, settle read 1.124, 0.684, 1.189 and 0.448 ns and glitch
-0.297, 0.166, 0.399 and 0.262 in the order of the table. The output common modes are those of
+Before the merge, on commit 0550f07, settle read 1.124, 0.684, 1.189 and 0.448 ns in the order
+of the table. The output common modes are those of
 the stability testbench against a vcm of 0.65 V. The
 dacmatch figures are those of the nominal sample. Its row judges the sigma of 30 mismatch
 samples, which these runs do not draw.
@@ -397,6 +454,70 @@ fast_hot_slow_rc, where it is 13 to 14 mV smaller now that the outputs no longer
 0.16 V high. The tone testbench at tt reads 56.2 dB (63.3 dB before) and the model bench 58.2 dB at
 slow_hot (58.1 dB before). Both are discussed in the design failures, section 8.1.
 
+4.2 Glitch ratio at every crossing of supply and temperature
+------------------------------------------------------------
+
+Both arrays are read against one ideal step a code change, at the crossing of d and db of the
+switching units. With the cancellation devices at half the switch width the glitch ratio meets
+one third at the sign-off corners and at every corner of both tables above. The last column gives
+the driven charge over the tied-off charge on the full-scale rise, with its sign: the array is
+undercancelled (positive) at 1.08 V and -40 C and overcancelled (negative) at 1.32 V or 125 C
+(glitch testbench, extracted dac_main, commit 69c8f6c; the first four rows are the sign-off
+corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 30
+
+   * - Corner
+     - Ratio, worst step
+     - Full-scale rise, driven over tied off
+   * - tt
+     - 0.072
+     - -0.073
+   * - slow_hot
+     - 0.046
+     - -0.046
+   * - slow_cold
+     - 0.204
+     - +0.172
+   * - fast_cold
+     - 0.221
+     - -0.230
+   * - fast_hot_low
+     - 0.132
+     - -0.132
+   * - slow_cold_fast_rc
+     - 0.222
+     - +0.193
+   * - fast_hot_slow_rc
+     - 0.199
+     - -0.204
+   * - typical_cold_low
+     - 0.083
+     - +0.060
+   * - typical_cold_high
+     - 0.201
+     - -0.210
+   * - typical_hot_low
+     - 0.093
+     - -0.094
+   * - typical_hot_high
+     - 0.244
+     - -0.254
+   * - slow_cold_high
+     - 0.135
+     - -0.140
+   * - slow_hot_high
+     - 0.238
+     - -0.249
+   * - fast_cold_low
+     - 0.029
+     - +0.016
+   * - fast_hot_high
+     - 0.213
+     - -0.218
+
 5 Misses
 ========
 
@@ -421,15 +542,7 @@ the two corners read 1.189 and 1.124 ns. Since dac_ref drives vbn from its ampli
 vbc with 2.4 pF, the testbench reads 0.991 ns at slow_cold_fast_rc and 0.873 ns at slow_cold, so
 the row is met there now.
 
-5.3 Glitch ratio at slow devices with fast passives
----------------------------------------------------
-
-With both arrays driven through the comparators' own drivers, glitch.charge_ratio reads 0.367 at
-slow_cold_fast_rc against 0.333 (commit 974bffb), and 0.344 with the new dac_ref. The glitch charge with the cancellation driven
-is 2.10 fC there, against 1.54 fC at slow_cold, while the charge with the cancellation tied off
-stays at 5.6 to 5.7 fC at both. The other three crossings are met (0.163 to 0.277).
-
-5.4 Compliance at fast devices and the highest supply
+5.3 Compliance at fast devices and the highest supply
 -----------------------------------------------------
 
 At fast_hot_slow_rc the unit cell needs 0.666 V at its output to keep 99% of its 6.45 uA,
@@ -438,7 +551,7 @@ At fast_hot_slow_rc the unit cell needs 0.666 V at its output to keep 99% of its
 the unit current, which dac_ref sets, so the margin must be restored there or in the unit
 cascode.
 
-5.5 DAC current after power-up when hot
+5.4 DAC current after power-up when hot
 ---------------------------------------
 
 The dac_start testbench reads the main DAC current within 1% of its final value 1404 ns after the
@@ -455,4 +568,5 @@ and with the drawn dac_main extracted, but for those that name commit 974bffb, w
 longer ckd pulse of the newest master. The misses of section 5 are listed as open in
 signoff/pending. The figures that name the new dac_ref come from `signoff sim` of
 benches/dev/crossings.toml on commit 2c378a2, with the dc and whole-modulator
-testbenches not rerun.
+testbenches not rerun. The glitch figures come from the glitch testbench at all sixteen corners
+on commit 69c8f6c, with the cancellation devices at half the switch width.

@@ -57,10 +57,11 @@ current come from the application.
      - conversion clock, 320 MHz, rail to rail
    * - vrefp, vrefn
      - reference
-     - quantizer and DAC references, 0.75 V and 0.55 V
+     - quantizer and DAC references, 0.75 V and 0.55 V; vrefp sources 42.4 uA (37.9 to 47.4 uA
+       over the corners: R_ref and the ladder), vrefn sinks 14.2 uA (12.7 to 15.8 uA: the ladder)
    * - vcm
      - reference
-     - common mode of every virtual ground and amplifier output, 0.65 V
+     - common mode of every virtual ground and amplifier output, 0.65 V; DC current below 0.1 nA
    * - ibias
      - bias
      - 20 uA into the pin from vdd
@@ -70,6 +71,12 @@ current come from the application.
    * - vdd, vss
      - supply
      - 1.2 V supply and ground
+
+The DC currents are those of the operating point of the dc testbench at tt and over the four
+sign-off corners (section 10). Every whole-modulator figure assumes sources of 10 Ohm on vrefp,
+vrefn and vcm and of 100 Ohm on vinp, vinn and clk. The DAC full scale follows vrefp - vrefn at
+the pins, so a source resistance R shrinks the span by about (42.4 uA + 14.2 uA) R: 0.57 mV, or
+0.28%, at 10 Ohm.
 
 The output encoder has the following ports.
 
@@ -228,10 +235,11 @@ the specification's.
      - %FS
      - dcerror (project rows, at most 0.333), schematic
    * - Glitch charge ratio
-     - worst code step, cancellation driven over tied off
-     - 0.077
-     -
-     - 0.287
+     - worst code step, cancellation driven over tied off; charge against an ideal step at the
+       crossing of d and db, the same instant for the driven and the tied-off array
+     - 0.046
+     - 0.072
+     - 0.221
      -
      - glitch (at most 1/3), extracted dac_main
    * - DAC settling to 1%
@@ -553,7 +561,7 @@ DAC's timing and symmetry.
    * - Net
      - Capacitance (fF)
    * - outp, outn to vss
-     - 9.87, 9.89
+     - 9.89, 9.90
    * - outp to outn
      - 3.26
    * - vbc to outp, outn
@@ -561,7 +569,7 @@ DAC's timing and symmetry.
    * - d, db lines (each)
      - 0.54
    * - cp, cn lines (each)
-     - 0.49
+     - 0.51 to 0.52
    * - unit source nets src0 .. src6
      - 34.0, 26.6, 18.8, 9.5, 18.5, 26.2, 33.9
    * - vbn (gates of all 28 source parts)
@@ -597,7 +605,13 @@ The extracted DAC's current after the clk edge on a full-scale step is shown at 
    :alt: Settling of the extracted DAC at the four corners
 
 The glitch testbench drives two copies of the extracted array through the comparators' own
-drivers, one with its cancellation pairs driven and one with them tied off, shown at slow_cold.
+drivers, one with its cancellation pairs driven and one with them tied off, shown at fast_cold,
+the worst corner. The dotted lines mark the crossing of d and db of the switching units, where
+both arrays' ideal steps lie.
+Over the twelve combinations of supply (1.08 and 1.32 V), temperature (-40 and 125 C) and
+devices (tt, ss and ff), and two crossings of slow or fast devices with the opposite passives,
+the ratio reads 0.029 to 0.244, worst with tt devices at 1.32 V and 125 C (glitch testbench at
+the sign-off corners and by make glitch-crossings, on commit 69c8f6c, extracted dac_main).
 
 .. image:: dac_glitch.png
    :alt: Output current of the extracted array with the cancellation driven and tied off
@@ -628,7 +642,7 @@ the list. The binding rows that are open are the following.
        or more with changes outside integrator 2; causes tried and ruled out
 
 The crossed corners of slow devices with fast passives and of fast devices hot at the highest
-supply miss the quantizer range, the glitch ratio and the compliance margin, and at 125 C with
+supply miss the quantizer range and the compliance margin, and at 125 C with
 fast devices or fast passives the main DAC current needs up to 1.40 us after power-up, as listed
 in signoff/pending. The input noise is over its budget of 131 uV rms. No fix has been kept for
 these yet.

@@ -225,6 +225,12 @@ concern the first cut and S1 to S6 the extended plan.
      - serious
      - The dac_ref amplifier drives vbn through a replica loop and a start-up booster.
      - dac_start testbench (row dac_current_start), startup testbench
+   * - D8
+     - The glitch reading placed each array's step at its own halfway point, hiding 0.44 of
+       overcancellation at fast_cold.
+     - serious
+     - Both arrays are read against the crossing of d and db; cancellation at half the switch width.
+     - glitch testbench at twelve crossings
    * - S1
      - An open-loop replay of the transistor codes through the model's filter diverges.
      - serious

@@ -321,6 +321,32 @@ is left beyond the model's own spread. Switched on one group at a time at the me
 thresholds (55.2 dB), the RC products (57.2 dB) and the summer (58.4 dB) cost the most on this
 record.
 
+6.4 Overcancellation hidden by the glitch reading
+------------------------------------------------
+
+The glitch measurement placed each array's ideal step at that array's own last halfway crossing.
+The two arrays have the same switches and gate edges, but the coupled charge under test moves the
+halfway point: at fast_cold it lay 18 ps ahead of the gates' crossing in the driven array and
+18 ps behind it in the tied-off array, so about 2 fC of each glitch was read as a timing shift
+that the switches do not make, and the ratio read 0.265 there. Read against one instant for both
+arrays, the mean crossing of d and db of the switching units, the array at 0.6 of the switch width
+read 0.441 at fast_cold and 0.050 at slow_cold, and up to 0.469 at the crossings at 1.32 V
+(glitch testbench, extracted dac_main, signoff sim on commit 2e7c11b). Every corner but slow_cold
+was overcancelled: the cancellation device puts all of its channel charge on the output, where the
+switch puts about half of its own, and that charge grows faster with the gate overdrive. At half
+the switch width the extracted array reads 0.072, 0.046, 0.204 and 0.221 at tt, slow_hot,
+slow_cold and fast_cold and 0.029 to 0.244 at the twelve crossed corners (commit 69c8f6c),
+undercancelled at 1.08 V and -40 C and overcancelled at 1.32 V or 125 C. A width of 0.45 of the
+switch read 0.278 at slow_cold and 0.296 at slow_cold_fast_rc.
+
+The overcancelled array had moved the DAC current ahead, so the narrower devices move the model's
+alpha 0.005 Ts later (0.2281 against 0.2230 Ts at slow_hot, model bench). On the swing testbench
+model_swing1 then read 30.2% at slow_hot. Over five input phases of the tone there (tone testbench
+and the model on the same input) it reads 2.4 to 30.2%, and 2.9 to 17.4% with the devices at 0.6
+of the switch width, which missed at two of the five phases too. The transistor peak of x1 is
+0.012 V higher on average at the same phase, 1.3 standard errors of the five pairs, and the
+transistor SNDR 54.0 dB against 55.3 dB on average, within the spread of the records.
+
 7 Model
 =======
 
@@ -464,7 +490,10 @@ pulse (commit 974bffb) the settling time reads 1.134 ns at slow_cold_fast_rc, wh
 reads 0.876 ns, and the glitch ratio reads 0.367 there. Its driven glitch charge grows to 2.10 fC
 against 1.54 fC at slow_cold with about the same tied-off charge, so the cancellation leaves a
 larger residue with fast passives. The compliance margin reads -15.9 mV at fast_hot_slow_rc
-(commit 0550f07), set by the cascode bias and unit current of dac_ref. None of them is fixed yet.
+(commit 0550f07), set by the cascode bias and unit current of dac_ref. Settling is met there
+since the new dac_ref (section 9.1). The glitch ratio was then read against each array's own halfway
+crossing; section 6.4 gives the reading and the width that hold now. The compliance margin is not
+fixed yet.
 
 9 Start-up
 ==========

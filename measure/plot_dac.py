@@ -5,7 +5,8 @@
 
 settle draws the differential DAC current after the deciding clk edge, each
 corner normalized to its own step. glitch draws the output current of the array
-with its cancellation driven and that of the same array tied off, at one corner.
+with its cancellation driven and that of the same array tied off, at one corner,
+with dotted lines where d and db of the switching units cross.
 """
 
 import sys
@@ -35,11 +36,14 @@ def settle_curves(axes, runs):
 
 def glitch_curves(axes, runs):
     corner, folder = runs[0]
-    time, (clk, driven, tied, *_) = read_wrdata(Path(folder) / glitch.RECORD_FILE, glitch.VECTORS)
+    time, (clk, driven, tied, *gates) = read_wrdata(Path(folder) / glitch.RECORD_FILE, glitch.VECTORS)
     edges = rising_crossings(time, clk, 0.5 * np.max(clk))
     window = (time >= edges[1]) & (time <= edges[min(len(edges) - 1, 5)])
     for wave, name in ((tied, "cancellation tied off"), (driven, "cancellation driven")):
         axes.plot(time[window] * 1e9, wave[window] * 1e6, linewidth=0.9, label="%s, %s" % (name, corner))
+    for step in glitch.code_steps(time, clk, driven, gates[:glitch.UNITS]):
+        if edges[1] <= step[-1] <= edges[min(len(edges) - 1, 5)]:
+            axes.axvline(step[-1] * 1e9, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("Time (ns)")
     axes.set_ylabel("Differential output current (uA)")
 

@@ -63,7 +63,7 @@ Each row lists the worst value over the corners that it names (tt, slow_hot, slo
 | dc_accuracy | dc.error_pct | <= 2 %FS | 0.71 %FS | tt and fast_cold | transistors, extracted dac_main |
 | quantizer_range | dc.peak_fs | <= 1 FS | 0.857 FS | fast_cold, +0.5 FS | transistors, extracted dac_main |
 | startup | startup.settle_ns | <= 1000 ns | 847 ns | slow_hot | transistors, extracted dac_main |
-| glitch | glitch.charge_ratio | <= 0.333 | 0.287 | slow_cold | extracted dac_main |
+| glitch | glitch.charge_ratio | <= 0.333 | 0.221 | fast_cold | extracted dac_main |
 | dac_settling | settle.settle_ns | <= 1.1 ns | 0.991 ns | slow_hot | extracted dac_main |
 | dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.109 % | 30 seeds, tt | extracted dac_main |
 | dac_compliance | compliance.margin_mv | >= 0 mV | 335 mV | slow_cold | extracted dac_main |
@@ -106,12 +106,13 @@ could be cut off at the end of a short ckd pulse. The pulse now lasts until shor
 latch resets (stork-delta design failures, section 7.3).
 
 The four rows of the main DAC are given on the extracted array and, for comparison, on its
-schematic without wire loads (`signoff sim ... --schematic` on commit afdae82).
+schematic without wire loads (`signoff sim ... --schematic`, glitch and settling on commit 69c8f6c,
+the other two on commit afdae82).
 
 | Row | Figure | Limit | Extracted, worst at | Schematic, worst at |
 |---|---|---|---|---|
-| glitch | glitch.charge_ratio | <= 0.333 | 0.287 (slow_cold) | 0.322 (fast_cold) |
-| dac_settling | settle.settle_ns | <= 1.1 ns | 0.991 ns (slow_hot) | 0.982 ns (slow_hot) |
+| glitch | glitch.charge_ratio | <= 0.333 | 0.221 (fast_cold) | 0.243 (fast_cold) |
+| dac_settling | settle.settle_ns | <= 1.1 ns | 0.991 ns (slow_hot) | 0.981 ns (slow_hot) |
 | dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.109 % (30 seeds, tt) | 0.113 % (30 seeds, tt) |
 | dac_compliance | compliance.margin_mv | >= 0 mV | 335 mV (slow_cold) | 335 mV (slow_cold) |
 
@@ -124,7 +125,7 @@ ring of 26 dummies, rows 0 and 3 in the unit order 0 to 6 and rows 1 and 2 in th
 with a substrate tie under every row. The cascode, switch and cancellation cells sit at a pitch
 of 5.5 um under the centre of the array. Their d and cp lines and their db and cn lines are
 mirror images of 0.5 fF each. outp and outn are two equal Metal2 buses, each with a vss shield on
-its far side, and carry 9.87 and 9.89 fF to vss and 0.01 and 0.02 fF to vbc (extracted).
+its far side, and carry 9.89 and 9.90 fF to vss and 0.01 and 0.02 fF to vbc (extracted).
 
 ![dac_main layout](doc/dac_main_layout.png)
 
@@ -182,7 +183,7 @@ output delay of 0.5 ns.
 
 signoff/pending lists every row and part that is not met, each with its reason and attempts. The
 binding rows among them are model_swing2 and model_sndr, with the planted fault aimed at
-model_sndr. The others are the crossed corners that miss (quantizer range and glitch at
+model_sndr. The others are the crossed corners that miss (quantizer range at
 slow_cold_fast_rc, compliance at fast_hot_slow_rc, the DAC current after power-up at the hot
 crossings) and the noise budget.
 
