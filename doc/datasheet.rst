@@ -173,15 +173,15 @@ the specification's.
    * - In-band SNDR, 10 MHz
      - -6 dBFS at 2.5 MHz, 256 cycles after 44, tt
      -
-     - 63.2
+     - 56.0
      -
      - dB
      - tone (at least 40), extracted dac_main
    * - In-band SNDR, same record
      - slow_hot, slow_cold, fast_cold
-     - 55.7
+     - 54.2
      -
-     - 64.9
+     - 59.7
      - dB
      - swing (project row tone_corners, at least 50), extracted dac_main
    * - Total power
@@ -200,9 +200,9 @@ the specification's.
      - dc (at most 2), worst at tt (-0.5 FS) and fast_cold
    * - Peak quantizer input
      - same records, at the decision instants
-     - 0.67
+     - 0.66
      -
-     - 0.86
+     - 0.88
      - FS_q
      - dc (at most 1), worst at fast_cold and +0.5 FS
    * - Start-up time
@@ -217,21 +217,21 @@ the specification's.
      - full-scale code, outputs at vcm, 100 ns ramp, from its start
      - 563
      -
-     - 711
+     - 713
      - ns
      - dac_start (project row, at most 1000), extracted dac_main
    * - Fast DAC current within 1% after power-up
      - same testbench
      - 593
      -
-     - 701
+     - 703
      - ns
      - dac_start
    * - Static DC error sigma
      - +0.5 FS and -0.5 FS, 30 seeds at tt
      -
      -
-     - 0.26
+     - 0.25
      - %FS
      - dcerror (project rows, at most 0.333), schematic
    * - Glitch charge ratio
@@ -244,7 +244,7 @@ the specification's.
      - glitch (at most 1/3), extracted dac_main
    * - DAC settling to 1%
      - full-scale step, from the clk edge
-     - 0.42
+     - 0.41
      - 0.65
      - 0.99
      - ns
@@ -252,7 +252,7 @@ the specification's.
    * - DAC unit-current sigma
      - 30 seeds at tt, untrimmed
      -
-     - 0.109
+     - 0.125
      -
      - %
      - dacmatch (at most 0.25), extracted dac_main
@@ -300,16 +300,16 @@ the specification's.
      - model, .noise estimate (budget 131)
    * - Model peak SNDR, 10 MHz
      - each corner's block parameters, 16384 samples
-     - 57.4
-     - 61.6
-     - 63.8
+     - 57.1
+     - 60.5
+     - 62.1
      - dB
      - model (at least 58 at slow_hot, missed; stretch 62)
    * - Model IM3
      - two tones near 4 MHz at -7 dBFS each
-     - 68.7
-     - 71.1
-     - 81.7
+     - 68.8
+     - 73.6
+     - 77.4
      - dBc
      - model (stretch, at least 65)
 
@@ -379,13 +379,13 @@ the sign-off run.
      - 599
      - 663
    * - Loop delay alpha (Ts)
-     - 0.137
-     - 0.223
-     - 0.234
-     - 0.087
+     - 0.142
+     - 0.228
+     - 0.239
+     - 0.092
    * - DAC full scale over V_FS/R_in
      - 0.991
-     - 0.988
+     - 0.987
      - 0.989
      - 0.992
    * - ota1 input offset (uV)
@@ -404,30 +404,30 @@ the sign-off run.
      - -0.796
      - -0.826
    * - Unit currents, largest deviation (%)
-     - 0.12
-     - 0.21
-     - 0.16
-     - 0.15
+     - 0.19
+     - 0.32
+     - 0.24
+     - 0.23
    * - Noise density (nV/sqrt(Hz), estimate)
      - 48.0
      - 55.6
      - 47.3
      - 41.8
    * - Peak SNDR (dB)
-     - 61.6
-     - 57.4
-     - 58.5
-     - 63.8
+     - 60.5
+     - 57.1
+     - 58.9
+     - 62.1
    * - IM3 (dBc)
-     - 71.1
-     - 73.7
-     - 81.7
-     - 68.7
+     - 73.6
+     - 68.8
+     - 77.4
+     - 69.8
 
-On the transistor tone records the model, run closed loop on the same input, reads 54.9, 51.0,
-54.5 and 64.2 dB against the transistors' 63.2, 60.2, 55.7 and 64.9 dB at tt, slow_hot, slow_cold
+On the transistor tone records the model, run closed loop on the same input, reads 58.0, 53.4,
+60.1 and 60.2 dB against the transistors' 56.0, 54.2, 57.9 and 59.7 dB at tt, slow_hot, slow_cold
 and fast_cold (swing testbench). The peak swing of each integrator over the 256 judged cycles is
-compared in the following table. The row allows 10%, and one of the eight comparisons misses it
+compared in the following table. The row allows 10%, and four of the eight comparisons miss it
 (section 9).
 
 .. list-table::
@@ -441,33 +441,33 @@ compared in the following table. The row allows 10%, and one of the eight compar
      - x2 model (V)
      - Error (%)
    * - tt
-     - 0.149
-     - 0.154
-     - 3.7
-     - 0.139
-     - 0.123
-     - 11.5
+     - 0.163
+     - 0.152
+     - 6.9
+     - 0.118
+     - 0.125
+     - 5.3
    * - slow_hot
-     - 0.109
-     - 0.105
-     - 2.9
+     - 0.148
+     - 0.103
+     - 30.2
+     - 0.142
      - 0.123
-     - 0.121
-     - 1.7
+     - 13.5
    * - slow_cold
-     - 0.124
-     - 0.122
-     - 0.9
-     - 0.107
-     - 0.099
-     - 7.5
+     - 0.137
+     - 0.133
+     - 2.9
+     - 0.118
+     - 0.118
+     - 0.3
    * - fast_cold
-     - 0.231
      - 0.223
-     - 3.4
-     - 0.146
-     - 0.139
-     - 4.8
+     - 0.191
+     - 14.3
+     - 0.159
+     - 0.141
+     - 11.1
 
 6 Digital output timing
 =======================
@@ -608,6 +608,7 @@ The glitch testbench drives two copies of the extracted array through the compar
 drivers, one with its cancellation pairs driven and one with them tied off, shown at fast_cold,
 the worst corner. The dotted lines mark the crossing of d and db of the switching units, where
 both arrays' ideal steps lie.
+
 Over the twelve combinations of supply (1.08 and 1.32 V), temperature (-40 and 125 C) and
 devices (tt, ss and ff), and two crossings of slow or fast devices with the opposite passives,
 the ratio reads 0.029 to 0.244, worst with tt devices at 1.32 V and 125 C (glitch testbench at
@@ -630,13 +631,18 @@ the list. The binding rows that are open are the following.
      - Limit
      - Status
    * - model_sndr
-     - 57.4 dB at slow_hot
+     - 57.1 dB at slow_hot
      - at least 58 dB
      - the model takes its thresholds, unit currents and offset from one mismatch draw at a
-       fixed seed, and that draw decides the row; the same block parameters read 57.9 dB on
-       another draw. The planted fault aimed at this row is open with it.
+       fixed seed, and that draw and alpha move the row by tenths of a dB; it read 57.4 dB with
+       alpha 0.005 Ts earlier. The planted fault aimed at this row is open with it.
+   * - model_swing1
+     - 30.2% at slow_hot
+     - at most 10%
+     - the peaks of one 256-cycle record; over five input phases at slow_hot the figure reads
+       2.4 to 30.2%, and 2.9 to 17.4% with the cancellation devices at 0.6 of the switch width
    * - model_swing2
-     - 11.5% at tt
+     - 13.5% at slow_hot
      - at most 10%
      - the model's own peak moves by about 9% with the jitter seed, and the figure moved by 10%
        or more with changes outside integrator 2; causes tried and ruled out
@@ -650,11 +656,11 @@ these yet.
 10 Runs
 =======
 
-Every figure of sections 4 to 8 comes from one run of the project's CI in a fresh clone of
-commit 4877621 on 2026-12-22, which ran `signoff run` on signoff/stork_delta.toml (verdict SIGNOFF
-OPEN, 27 of 29 rows met, every failure on the pending list, two of three planted faults caught and
-the third listed as open) and on signoff/dac_main.toml (SIGNOFF PASS). A run on commit afdae82,
-whose circuits and testbenches are the same, gave the same figures. The arrival times of t come
+Every figure of sections 2 and 4 to 8 comes from one run of the project's CI in a fresh clone of
+commit 05f99ab on 2026-12-22, which ran `signoff run` on signoff/stork_delta.toml (verdict SIGNOFF
+OPEN, 26 of 29 rows met, every failure on the pending list, two of three planted faults caught and
+the third listed as open) and on signoff/dac_main.toml (SIGNOFF PASS), but for the figures that
+name another run. The arrival times of t come
 from `make tarrival` on commit 021ef72, whose comparator, ladder, bias and clock tree are those of
 the CI run. The model figures are from the Python model on the block parameters of that run, the
 whole-modulator figures from the schematic netlists with estimated wire loads, and every figure of

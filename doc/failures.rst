@@ -345,7 +345,10 @@ model_swing1 then read 30.2% at slow_hot. Over five input phases of the tone the
 and the model on the same input) it reads 2.4 to 30.2%, and 2.9 to 17.4% with the devices at 0.6
 of the switch width, which missed at two of the five phases too. The transistor peak of x1 is
 0.012 V higher on average at the same phase, 1.3 standard errors of the five pairs, and the
-transistor SNDR 54.0 dB against 55.3 dB on average, within the spread of the records.
+transistor SNDR 54.0 dB against 55.3 dB on average, within the spread of the records. The tone
+record at tt reads 56.0 dB against 63.2 dB before (CI runs of commits 05f99ab and 4877621), while
+the model over eight input phases at tt reads 54.5 to 62.8 dB on the new parameters and 54.7 to
+63.9 dB on the old.
 
 7 Model
 =======

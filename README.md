@@ -39,14 +39,13 @@ Every block is a hand-written SPICE subcircuit in circuits/. The clock, the supp
 
 ## 2. Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 4877621, made on
-2026-12-22 with HOME unset, which ran `signoff run` on both configurations and exited 0; a run on
-commit afdae82, whose circuits and testbenches are the same, gave the same figures. Later commits
-change only documents and the project's own pending rows. Every whole-modulator row
+The figures below come from one run of `.ci/run` in a fresh clone of commit 05f99ab, made on
+2026-12-22 with HOME unset, which ran `signoff run` on both configurations and exited 0. Later
+commits change only documents and the project's own pending rows. Every whole-modulator row
 is simulated on the schematic netlists of the transistors with estimated wire loads, every
 testbench that holds dac_main simulates its extracted netlist (capacitance only), and the model
 rows come from the Python model on block parameters that the same run simulated. The modulator's
-verdict was SIGNOFF OPEN, with 27 of 29 rows met and every failure on the pending list. Two of the
+verdict was SIGNOFF OPEN, with 26 of 29 rows met and every failure on the pending list. Two of the
 three planted faults were caught, and the third, aimed at model_sndr, is listed as pending because
 that row misses without it. dac_main's verdict was SIGNOFF PASS (zero DRC errors in the kit's deck,
 LVS match, layout fault caught). The datasheet gives the same figures per corner with their
@@ -58,31 +57,31 @@ Each row lists the worst value over the corners that it names (tt, slow_hot, slo
 
 | Row | Figure | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
-| sndr | tone.sndr_db | >= 40 dB | 63.2 dB | tt | transistors, extracted dac_main |
+| sndr | tone.sndr_db | >= 40 dB | 56.0 dB | tt | transistors, extracted dac_main |
 | power | tone.power_mw | <= 12 mW | 7.63 mW | tt | transistors, extracted dac_main |
 | dc_accuracy | dc.error_pct | <= 2 %FS | 0.71 %FS | tt and fast_cold | transistors, extracted dac_main |
-| quantizer_range | dc.peak_fs | <= 1 FS | 0.857 FS | fast_cold, +0.5 FS | transistors, extracted dac_main |
+| quantizer_range | dc.peak_fs | <= 1 FS | 0.880 FS | fast_cold, +0.5 FS | transistors, extracted dac_main |
 | startup | startup.settle_ns | <= 1000 ns | 847 ns | slow_hot | transistors, extracted dac_main |
 | glitch | glitch.charge_ratio | <= 0.333 | 0.221 | fast_cold | extracted dac_main |
-| dac_settling | settle.settle_ns | <= 1.1 ns | 0.991 ns | slow_hot | extracted dac_main |
-| dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.109 % | 30 seeds, tt | extracted dac_main |
+| dac_settling | settle.settle_ns | <= 1.1 ns | 0.990 ns | slow_hot | extracted dac_main |
+| dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.125 % | 30 seeds, tt | extracted dac_main |
 | dac_compliance | compliance.margin_mv | >= 0 mV | 335 mV | slow_cold | extracted dac_main |
 | ota1, ota2, summer stability | differential phase margin | >= 45 deg | 50.2, 52.4, 88.5 deg | slow_cold | transistors |
 | ota1, ota2, summer cm stability | common-mode phase margin | >= 45 deg | 67.2, 73.4, 97.8 deg | fast_cold | transistors |
 | dac_ref_stability | phase margin | >= 45 deg | 57.6 deg | slow_cold | transistors |
-| model_sndr | model.peak_sndr_db | >= 58 dB | 57.4 dB, missed | slow_hot | model |
-| model_swing1 | swing.x1_error_pct | <= 10 % | 3.7 % | tt | model against transistors |
-| model_swing2 | swing.x2_error_pct | <= 10 % | 11.5 %, missed | tt | model against transistors |
-| model_im3 (stretch) | model.im3_dbc | >= 65 dBc | 68.7 dBc | fast_cold | model |
-| model_sndr_stretch (stretch) | model.peak_sndr_db | >= 62 dB | 57.4 dB, missed | slow_hot | model |
+| model_sndr | model.peak_sndr_db | >= 58 dB | 57.1 dB, missed | slow_hot | model |
+| model_swing1 | swing.x1_error_pct | <= 10 % | 30.2 %, missed | slow_hot | model against transistors |
+| model_swing2 | swing.x2_error_pct | <= 10 % | 13.5 %, missed | slow_hot | model against transistors |
+| model_im3 (stretch) | model.im3_dbc | >= 65 dBc | 68.8 dBc | slow_hot | model |
+| model_sndr_stretch (stretch) | model.peak_sndr_db | >= 62 dB | 57.1 dB, missed | slow_hot | model |
 | logic_bench | encoder.failures | 0 | 0 | RTL, Icarus | logic |
 | logic_reset | encoder.unknown_outputs | 0 | 0 | RTL, Icarus | logic |
 | flow_setup, flow_hold | flow.*_slack_ns | >= 0 ns | 1.134, 0.124 ns | slow, fast | routed encoder |
 | flow_violations | flow.violations | 0 | 0 | | routed encoder |
-| dc_mismatch_pos, _neg (project rows) | dcerror.error_*_pct | sigma <= 0.333 %FS | 0.206, 0.263 %FS | 30 seeds, tt | transistors |
-| dac_current_start (project row) | dac_start.settle_ns | <= 1000 ns | 711 ns | fast_cold | transistors, extracted dac_main |
+| dc_mismatch_pos, _neg (project rows) | dcerror.error_*_pct | sigma <= 0.333 %FS | 0.201, 0.251 %FS | 30 seeds, tt | transistors |
+| dac_current_start (project row) | dac_start.settle_ns | <= 1000 ns | 713 ns | fast_cold | transistors, extracted dac_main |
 | dac_ref_slow_start (project row) | startup_slow.ref_error_pct | <= 2 % | 0.086 % | slow_hot | transistors |
-| tone_corners (project row) | swing.sndr_db | >= 50 dB | 55.7 dB | slow_cold | transistors, extracted dac_main |
+| tone_corners (project row) | swing.sndr_db | >= 50 dB | 54.2 dB | slow_hot | transistors, extracted dac_main |
 
 The start-up row counts from the start of a 100 ns ramp of supply, references and ibias, with the
 input at vcm, and holds the output common modes of the three amplifiers within 30 mV of vcm, the
@@ -90,16 +89,17 @@ main DAC current within 1% of vrefp - vrefn over R_ref, read at its replica in d
 code converting. The DAC current is the last to settle at every corner: 757, 847, 761 and 839 ns
 at tt, slow_hot, slow_cold and fast_cold. The dac_start testbench (bias, dac_ref and both arrays at
 full-scale code, outputs at vcm) reads the main array's own current within 1% of its final value
-after 679, 563, 677 and 711 ns and the fast array's after 599 to 701 ns. At the hot crossings of
+after 679, 563, 677 and 713 ns and the fast array's after 593 to 703 ns. At the hot crossings of
 process, supply and passives it reads up to 1.40 us (crossing_dac_start in signoff/pending).
 
-The model bench gave parameters and figures at all four corners. model_sndr reads 57.4 dB at
+The model bench gave parameters and figures at all four corners. model_sndr reads 57.1 dB at
 slow_hot on one mismatch draw at a fixed seed, which moved with the devices added to dac_ref
-(stork-delta design failures, section 9.1), so the row and the planted fault aimed at it stand
-in signoff/pending.
+(stork-delta design failures, section 9.1), and with alpha 0.005 Ts later since the cancellation
+devices were narrowed (section 6.4), so the row and the planted fault aimed at it stand in
+signoff/pending.
 
-The tone record reads 63.2, 60.2, 55.7 and 64.9 dB at tt, slow_hot, slow_cold and fast_cold (swing
-testbench), and the model run closed loop on the same records reads 54.9, 51.0, 54.5 and 64.2 dB.
+The tone record reads 56.0, 54.2, 57.9 and 59.7 dB at tt, slow_hot, slow_cold and fast_cold (swing
+testbench), and the model run closed loop on the same records reads 58.0, 53.4, 60.1 and 60.2 dB.
 A single 256-cycle record moves by several dB with small changes in the loop, so these figures
 are one draw each. The slow_cold record had read 38.6 dB while a decision that the latch made late
 could be cut off at the end of a short ckd pulse. The pulse now lasts until shortly before the
@@ -112,8 +112,8 @@ the other two on commit afdae82).
 | Row | Figure | Limit | Extracted, worst at | Schematic, worst at |
 |---|---|---|---|---|
 | glitch | glitch.charge_ratio | <= 0.333 | 0.221 (fast_cold) | 0.243 (fast_cold) |
-| dac_settling | settle.settle_ns | <= 1.1 ns | 0.991 ns (slow_hot) | 0.981 ns (slow_hot) |
-| dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.109 % (30 seeds, tt) | 0.113 % (30 seeds, tt) |
+| dac_settling | settle.settle_ns | <= 1.1 ns | 0.990 ns (slow_hot) | 0.981 ns (slow_hot) |
+| dac_mismatch | dacmatch.unit_error_pct | sigma <= 0.25 % | 0.125 % (30 seeds, tt) | 0.113 % (30 seeds, tt) |
 | dac_compliance | compliance.margin_mv | >= 0 mV | 335 mV (slow_cold) | 335 mV (slow_cold) |
 
 ![Output spectrum](doc/spectrum_tone.png)
@@ -139,10 +139,10 @@ static codes), 30 seeds at tt.
 
 | Part | Sigma | Source |
 |---|---|---|
-| Static error at +0.5 FS, all parts | 0.206 %FS (project row dc_mismatch_pos, at most 0.333) | dcerror, 30 seeds |
-| Static error at -0.5 FS, all parts | 0.263 %FS (project row dc_mismatch_neg, at most 0.333) | dcerror, 30 seeds |
+| Static error at +0.5 FS, all parts | 0.201 %FS (project row dc_mismatch_pos, at most 0.333) | dcerror, 30 seeds |
+| Static error at -0.5 FS, all parts | 0.251 %FS (project row dc_mismatch_neg, at most 0.333) | dcerror, 30 seeds |
 
-The sum is 0.71 + 3 x 0.263 = 1.50 %FS against 2 %FS, and each part is within its share. The
+The sum is 0.71 + 3 x 0.251 = 1.46 %FS against 2 %FS, and each part is within its share. The
 dc figure moves in steps of 1/7 %FS and by one or two steps with changes elsewhere in the loop.
 The summer's R_b loads the 100 Ohm input source, and R_g returns the DC that x2 holds, which together give about
 0.7 %FS of gain error at every corner (section 4.7). The whole dc testbench was last run at three
@@ -154,21 +154,23 @@ read 0.71 to 1.14 %FS at tt.
 The model bench simulates at each corner the AC of both OTAs in their integrators, the integrator
 steps, the summer's AC, the DAC current centroid after clk, dac_ref with dac_main at DC, ota1's
 offset, a threshold search of the seven comparators, the seven unit currents and the input noise
-(.noise, an estimate), and runs the model on them. It reads a peak SNDR of 61.6, 57.4, 58.5 and
-63.8 dB and an IM3 of 71.1, 73.7, 81.7 and 68.7 dBc at tt, slow_hot, slow_cold and fast_cold. The
+(.noise, an estimate), and runs the model on them. It reads a peak SNDR of 60.5, 57.1, 58.9 and
+62.1 dB and an IM3 of 73.6, 68.8, 77.4 and 69.8 dBc at tt, slow_hot, slow_cold and fast_cold. The
 thresholds, unit currents and ota1 offset are one mismatch draw at a fixed seed, and the kit draws
 them in the order of the devices in each deck, so any device added to a block ahead of them moves
-the draw. One draw decides model_sndr: the same block parameters read 57.9 dB on another draw
-(stork-delta design failures, section 9.1). The estimated input noise of 132 to 176 uV rms
+the draw. One draw decides model_sndr, and the draw and alpha move it by tenths of a dB
+(stork-delta design failures, sections 6.4 and 9.1). The estimated input noise of 132 to 176 uV rms
 exceeds the 131 uV of the noise budget, mostly from the common-mode returns of dac_ref, and a
 quieter return was tried and not kept (stork-delta design failures, section 7.4).
 
 The swing testbench compares the integrators' peak swing of the transistor tone record with the
-model run closed loop on the same input. x1 agrees within 0.9 to 3.7% at every corner, and x2
-within 1.7 to 7.5% at slow_hot, slow_cold and fast_cold but misses by 11.5% at tt. The figures
-move by 10% or more with changes to the loop that leave the integrators alone, and the model's
-own x1 peak moves by about 9% with its jitter seed alone. The causes tried so far are recorded in
-stork-delta design failures, section 7.1.
+model run closed loop on the same input. x1 differs by 2.9% at slow_cold and 6.9% at tt, within the
+10% of its row, and by 14.3% at fast_cold and 30.2% at slow_hot; x2 differs by 0.3, 5.3, 11.1 and
+13.5% at the same corners. The figures move by 10% or more with changes to the loop that leave the
+integrators alone, and the model's own x1 peak moves by about 9% with its jitter seed alone. Over
+five input phases at slow_hot x1 reads 2.4 to 30.2%, and the cancellation devices at 0.6 of the
+switch width read 2.9 to 17.4% (stork-delta design failures, section 6.4). The causes tried so far
+are recorded in stork-delta design failures, section 7.1.
 
 ### 2.5 Output encoder
 
@@ -182,28 +184,26 @@ output delay of 0.5 ns.
 ### 2.6 Open rows and parts
 
 signoff/pending lists every row and part that is not met, each with its reason and attempts. The
-binding rows among them are model_swing2 and model_sndr, with the planted fault aimed at
-model_sndr. The others are the crossed corners that miss (quantizer range at
+binding rows among them are model_swing1, model_swing2 and model_sndr, with the planted fault
+aimed at model_sndr. The others are the crossed corners that miss (quantizer range at
 slow_cold_fast_rc, compliance at fast_hot_slow_rc, the DAC current after power-up at the hot
 crossings) and the noise budget.
 
 ### 2.7 Run time
 
-.ci/run on commit 4877621 took 1922 s of wall time on 8 cores with nothing else running. Its runs
-used 11227 s of CPU in all: 10838 s for the modulator's sign-off (including the reruns of three
-planted faults), 297 s for the drawn array's, 42 s for the build and 51 s for the tests. Spread
-over two cores that projects to 94 minutes, within the 120-minute limit but 227 s over the
-11000 s budget, so ci_time stands in signoff/pending. The runs on commits 9792a41 and afdae82,
-made while other simulations shared the machine, logged 10542 and 10494 s. A whole-modulator
-tone run of 300 cycles took 495 to 633 s of CPU in the swing testbench, and the model bench 74 to
-93 s a corner for its block simulations and about 1 s for the model. signoff logs no CPU time for
-the deck testbenches (dc, startup, tone, the block testbenches), so their share of the 10838 s is
-not split out here. The startup record runs to
-1.1 us, so that the start-up row can read up to its 1000 ns limit, which costs about 80% more than
-the 0.6 us it had. Whole-modulator transients run with trtol 10. A step cap of 200 ps in place of
-100 ps took as long in wall time on a tone and two dc runs and was not kept, and a dc record
-settled for 24 cycles in place of 44 left the start-up in the quantizer peak (stork-delta design
-failures, section 2.4).
+.ci/run on commit 05f99ab took 1639 s of wall time on 8 cores with nothing else running. Its runs
+used 9608 s of CPU in all: 9291 s for the modulator's sign-off (including the planted faults), 245 s
+for the drawn array's, 25 s for the build and 46 s for the tests. Spread over two cores that
+projects to 80 minutes, within the 120-minute limit and 1392 s under the 11000 s budget. The CI run
+of commit 4877621, also alone on the machine, used 11227 s, over the budget. A whole-modulator tone
+run of 300 cycles took 449 to 517 s of CPU in the swing testbench, and the model bench 63 to 92 s a
+corner for its block simulations and about 1 s for the model. signoff logs no CPU time for the deck
+testbenches (dc, startup, tone, the block testbenches), so their share of the 9291 s, and where the
+two runs differ, is not split out here. The startup record runs to 1.1 us, so that the start-up row
+can read up to its 1000 ns limit, which costs about 80% more than the 0.6 us it had. Whole-modulator
+transients run with trtol 10. A step cap of 200 ps in place of 100 ps took as long in wall time on a
+tone and two dc runs and was not kept, and a dc record settled for 24 cycles in place of 44 left the
+start-up in the quantizer peak (stork-delta design failures, section 2.4).
 
 ## 3. Setting up and running
 
@@ -223,6 +223,7 @@ two-core projection. `make bench BENCH=dc CORNER=slow_cold` runs one bench at on
 `make model-params` the model's block simulations at every corner, `make flow` the encoder's
 OpenROAD flow, `make tarrival` the arrival of t at the four corners, `make encoder-vectors` writes
 the encoder's test vectors from the loop model, `make crossings` runs the crossed corners,
+`make glitch-crossings` the glitch testbench at every crossing of supply, temperature and devices,
 `make dc-seeds` the dc bench at three mismatch seeds, `make stability-follow` shows in a scratch
 copy that the stability bench follows the circuit files, `make layout-plot` redraws
 doc/dac_main_layout.png, `make plots RUNS=build/signoff/stork_delta` draws the datasheet curves from
