@@ -195,9 +195,10 @@ crossings) and the noise budget.
 used 9608 s of CPU in all: 9291 s for the modulator's sign-off (including the planted faults), 245 s
 for the drawn array's, 25 s for the build and 46 s for the tests. Spread over two cores that
 projects to 80 minutes, within the 120-minute limit and 1392 s under the 11000 s budget. The CI run
-of commit 4877621, also alone on the machine, used 11227 s, over the budget. A whole-modulator tone
-run of 300 cycles took 449 to 517 s of CPU in the swing testbench, and the model bench 63 to 92 s a
-corner for its block simulations and about 1 s for the model. signoff logs no CPU time for the deck
+of commit a03f429, which changes only documents, gave the same figures with 10307 s, and that of
+commit 4877621, also alone on the machine, 11227 s, over the budget. A whole-modulator tone run of
+300 cycles took 449 to 517 s of CPU in the swing testbench, and the model bench 63 to 92 s a corner
+for its block simulations and about 1 s for the model. signoff logs no CPU time for the deck
 testbenches (dc, startup, tone, the block testbenches), so their share of the 9291 s, and where the
 two runs differ, is not split out here. The startup record runs to 1.1 us, so that the start-up row
 can read up to its 1000 ns limit, which costs about 80% more than the 0.6 us it had. Whole-modulator
