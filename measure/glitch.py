@@ -12,6 +12,7 @@ d and db lines of their switching units must cross at the same instant.
 """
 
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -26,21 +27,22 @@ STEP_AGREEMENT = 0.05
 INSTANT_AGREEMENT = 2e-12
 
 
+class Step(NamedTuple):
+    """One period that changes the code: its clock edges, settled currents and switching instant."""
+    period: int
+    start: float
+    stop: float
+    before: float
+    after: float
+    instant: float
+
+
 def settled(time, wave, instant):
     """Mean of wave over the settled window that ends at instant."""
     window = (time > instant - SETTLED_WINDOW) & (time <= instant)
     if not np.any(window):
         raise MeasurementError("no samples before %.3g s" % instant)
     return np.mean(wave[window])
-
-
-def last_crossing(t, wave, level, rising):
-    """Last instant at which wave enters the side of level that it ends on."""
-    outside = np.nonzero((wave > level) != rising)[0]
-    if len(outside) == 0 or outside[-1] == len(wave) - 1:
-        return None
-    k = outside[-1] + 1
-    return t[k - 1] + (level - wave[k - 1]) / (wave[k] - wave[k - 1]) * (t[k] - t[k - 1])
 
 
 def switch_instant(time, start, stop, gates):
@@ -55,15 +57,17 @@ def switch_instant(time, start, stop, gates):
         before, after = settled(time, gate, start), settled(time, gate, stop)
         if (before > 0) == (after > 0):
             continue
-        instant = last_crossing(time[inside], gate[inside], 0.0, after > 0)
-        if instant is None:
+        # the last crossing into the side that the unit ends on, which it must still be on at stop
+        toward = gate[inside] if after > 0 else -gate[inside]
+        crossings = rising_crossings(time[inside], toward, 0.0)
+        if len(crossings) == 0 or toward[-1] <= 0:
             raise MeasurementError("d and db of unit %d never cross after %.3g s" % (unit, start))
-        instants.append(instant)
+        instants.append(crossings[-1])
     return float(np.mean(instants)) if instants else None
 
 
 def code_steps(time, clk, current, gates):
-    """Periods that change the code, as (period, start, stop, before, after, instant).
+    """Periods that change the code, as Step entries.
 
     instant is where d and db of the switching units cross. A period in which
     the current steps needs switching units, and switching units need a step.
@@ -83,7 +87,7 @@ def code_steps(time, clk, current, gates):
         if instant is not None and not stepped:
             raise MeasurementError("units switch at %.3g s but the current does not step" % start)
         if stepped:
-            steps.append((period, start, stop, before, after, instant))
+            steps.append(Step(period, start, stop, before, after, instant))
     if not steps:
         raise MeasurementError("the record holds no code step")
     return steps
@@ -105,7 +109,8 @@ def step_charge(time, current, start, stop, before, after, instant):
 
 def step_charges(time, clk, current, gates):
     """Charge of every code step of one array, against its own gates' crossing."""
-    return np.array([step_charge(time, current, *step[1:]) for step in code_steps(time, clk, current, gates)])
+    return np.array([step_charge(time, current, step.start, step.stop, step.before, step.after, step.instant)
+                     for step in code_steps(time, clk, current, gates)])
 
 
 def same_steps(time, clk, driven, tied, driven_gates, tied_gates):
@@ -115,19 +120,21 @@ def same_steps(time, clk, driven, tied, driven_gates, tied_gates):
     """
     driven_steps = code_steps(time, clk, driven, driven_gates)
     tied_steps = code_steps(time, clk, tied, tied_gates)
-    if [s[0] for s in driven_steps] != [s[0] for s in tied_steps]:
-        raise MeasurementError("the arrays step in different periods: %s and %s"
-                               % ([s[0] for s in driven_steps], [s[0] for s in tied_steps]))
+    driven_periods, tied_periods = [d.period for d in driven_steps], [t.period for t in tied_steps]
+    if driven_periods != tied_periods:
+        raise MeasurementError("the arrays step in different periods: %s and %s" % (driven_periods, tied_periods))
     driven_charges, tied_charges = [], []
-    for (_, start, stop, d0, d1, d_at), (_, _, _, t0, t1, t_at) in zip(driven_steps, tied_steps):
-        if abs((d1 - d0) - (t1 - t0)) > STEP_AGREEMENT * abs(t1 - t0):
+    for d, t in zip(driven_steps, tied_steps):
+        d_step, t_step = d.after - d.before, t.after - t.before
+        if abs(d_step - t_step) > STEP_AGREEMENT * abs(t_step):
             raise MeasurementError("the arrays make different code steps at %.3g s: %.3g and %.3g A"
-                                   % (start, d1 - d0, t1 - t0))
-        if abs(d_at - t_at) > INSTANT_AGREEMENT:
-            raise MeasurementError("the arrays' gates cross %.3g ps apart at %.3g s" % ((d_at - t_at) * 1e12, start))
-        instant = 0.5 * (d_at + t_at)
-        driven_charges.append(step_charge(time, driven, start, stop, d0, d1, instant))
-        tied_charges.append(step_charge(time, tied, start, stop, t0, t1, instant))
+                                   % (d.start, d_step, t_step))
+        if abs(d.instant - t.instant) > INSTANT_AGREEMENT:
+            raise MeasurementError("the arrays' gates cross %.3g ps apart at %.3g s"
+                                   % ((d.instant - t.instant) * 1e12, d.start))
+        instant = 0.5 * (d.instant + t.instant)
+        driven_charges.append(step_charge(time, driven, d.start, d.stop, d.before, d.after, instant))
+        tied_charges.append(step_charge(time, tied, t.start, t.stop, t.before, t.after, instant))
     return np.array(driven_charges), np.array(tied_charges)
 
 

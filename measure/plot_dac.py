@@ -42,8 +42,8 @@ def glitch_curves(axes, runs):
     for wave, name in ((tied, "cancellation tied off"), (driven, "cancellation driven")):
         axes.plot(time[window] * 1e9, wave[window] * 1e6, linewidth=0.9, label="%s, %s" % (name, corner))
     for step in glitch.code_steps(time, clk, driven, gates[:glitch.UNITS]):
-        if edges[1] <= step[-1] <= edges[min(len(edges) - 1, 5)]:
-            axes.axvline(step[-1] * 1e9, color="grey", linestyle=":", linewidth=0.8)
+        if edges[1] <= step.instant <= edges[min(len(edges) - 1, 5)]:
+            axes.axvline(step.instant * 1e9, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("Time (ns)")
     axes.set_ylabel("Differential output current (uA)")
 
