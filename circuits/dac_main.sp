@@ -7,8 +7,8 @@
 * Each cancellation device has its source on its drain, so it couples gate charge
 * into its output and carries no current. It puts all of its channel charge on the
 * output, where the switch puts about half of its own, so at half the switch width
-* the residue is balanced between ss at -40 C (undercancelled) and 1.32 V
-* (overcancelled).
+* the residue is balanced between 1.08 V at -40 C (undercancelled) and 1.32 V or
+* 125 C (overcancelled).
 
 * -------------------- unit 0 --------------------
 xsrc0a  src0  vbn  vss   vss sg13_lv_nmos w=4u l=36u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ gm/ID 6.5 at L 36u, I_u/4 a part, tt; 576 um2 a unit
