@@ -9,17 +9,17 @@
 * ------------------------------------------------------------------------------
 
 * signal and reference pairs
-xmsa    pa     inp    tsig   vss   sg13_lv_nmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u       $ W/L 8 for gm/ID 11 and +-0.17 V of linear input, W*L 8 um^2 for 1.4 mV sigma
-xmsb    pb     inn    tsig   vss   sg13_lv_nmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u       $ matched to msa
-xmra    pa     refn   tref   vss   sg13_lv_nmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u       $ copy of the signal pair
-xmrb    pb     refp   tref   vss   sg13_lv_nmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u       $ copy of the signal pair
+xmsa    pa     inp    tsig   vss   sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u       $ gm/ID 11 at L 0.5, tt, W*L 2 um^2 for 2.8 mV sigma
+xmsb    pb     inn    tsig   vss   sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u       $ matched to msa
+xmra    pa     refn   tref   vss   sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u       $ copy of the signal pair
+xmrb    pb     refp   tref   vss   sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u       $ copy of the signal pair
 
 * tails
 xmts    tsig   vbn    vss    vss   sg13_lv_nmos w=2u l=1u ng=1 m=6 as=0.58p ad=0.58p ps=4.58u pd=4.58u     $ six bias units, 60 uA
 xmtr    tref   vbn    vss    vss   sg13_lv_nmos w=2u l=1u ng=1 m=6 as=0.58p ad=0.58p ps=4.58u pd=4.58u     $ six bias units, 60 uA
 
 * loads
-xrla    vdd    pa     vss          rppd w=0.5u l=10.5u b=0                                                 $ 5.5 kOhm, 0.31 V drop, gain 1.6 at tt
+xrla    vdd    pa     vss          rppd w=0.5u l=10.5u b=0                                                 $ 5.5 kOhm, 0.33 V drop, gain 1.8 at tt
 xrlb    vdd    pb     vss          rppd w=0.5u l=10.5u b=0                                                 $ matched to xrla
 
 * ------------------------------------------------------------------------------
@@ -27,9 +27,9 @@ xrlb    vdd    pb     vss          rppd w=0.5u l=10.5u b=0                      
 * ------------------------------------------------------------------------------
 
 * input stage, precharged high while ck is low
-xm1t    s1     ck     vss    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ tail on ck, fa and fb cross mid-supply about 70 ps after ck, tt
-xm1a    fa     pa     s1     vss   sg13_lv_nmos w=6u l=0.4u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u     $ W*L 2.4 um^2 for 2.5 mV sigma, since the preamplifier gain is only 1.6
-xm1b    fb     pb     s1     vss   sg13_lv_nmos w=6u l=0.4u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u     $ matched to m1a
+xm1t    s1     ck     vss    vss   sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u      $ tail on ck, fa and fb cross mid-supply 55 ps after ck, tt
+xm1a    fa     pa     s1     vss   sg13_lv_nmos w=3u l=0.2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u       $ L 0.2 for the lower threshold, W*L 0.6 um^2, 5 mV sigma
+xm1b    fb     pb     s1     vss   sg13_lv_nmos w=3u l=0.2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u       $ matched to m1a
 xm1pa   fa     ck     vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ precharge
 xm1pb   fb     ck     vdd    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      $ precharge
 
