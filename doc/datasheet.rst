@@ -633,9 +633,9 @@ the list. The binding rows that are open are the following.
    * - model_sndr
      - 57.1 dB at slow_hot
      - at least 58 dB
-     - the model takes its thresholds, unit currents and offset from one mismatch draw at a
-       fixed seed, and that draw and alpha move the row by tenths of a dB; it read 57.4 dB with
-       alpha 0.005 Ts earlier. The planted fault aimed at this row is open with it.
+     - the comparator offset, 9.6 mV sigma at slow_hot over 12 mismatch seeds, costs 2.3 dB;
+       larger input pairs were tried three ways and not kept (stork-delta design failures,
+       section 7.5). The planted fault aimed at this row is open with it.
    * - model_swing1
      - 30.2% at slow_hot
      - at most 10%

@@ -162,7 +162,7 @@ with what the design now does about each, under labels P1 to P4.
 =========================
 
 The first cut was read as netlists and waveforms from a sign-off run, and the plan for the drawn
-array, the model and the output encoder was read against the specification. Findings D1 to D7
+array, the model and the output encoder was read against the specification. Findings D1 to D9
 concern the first cut and S1 to S6 the extended plan.
 
 .. list-table::
@@ -231,6 +231,11 @@ concern the first cut and S1 to S6 the extended plan.
      - serious
      - Both arrays are read against the crossing of d and db; cancellation at half the switch width.
      - glitch testbench at twelve crossings
+   * - D9
+     - Comparator offset of 9.6 mV sigma at slow_hot, over its 8 mV budget, costs the model 2.3 dB.
+     - major
+     - None kept: larger input pairs slowed the summer and grew a crossed corner's quantizer range.
+     - model testbench, row model_sndr (open, failure note 7.5)
    * - S1
      - An open-loop replay of the transistor codes through the model's filter diverges.
      - serious

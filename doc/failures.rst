@@ -443,6 +443,197 @@ Combined with the narrower cascode of section 6.1 the model read 56.6 dB at slow
 was not kept, because the cause of the tone loss is not understood, and the noise stays over its
 budget.
 
+7.5 Model SNDR at slow_hot
+--------------------------
+
+model_sndr read 58.32 dB at slow_hot in the CI run of commit 15c5634 and 57.08 dB on commits
+69c8f6c and 947dacf (signoff sim of the model testbench). The model takes its thresholds, unit
+currents and ota1 offset from one mismatch draw at a fixed seed, and the kit draws them in the
+order of the devices in each deck, so the devices added to dac_ref moved every later draw. The
+cancellation devices at half the switch width also moved alpha from 0.2230 to 0.2281 Ts.
+
+The model was run on the slow_hot parameters of commit 947dacf with one group at a time taken
+from commit 15c5634 or from tt (a script made for this analysis and not kept). The table gives
+the figure at the testbench's noise and jitter seed and the mean over 24 seeds, because the
+figure of one seed moves by up to 0.8 dB when a parameter changes by 0.1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - From 15c5634, seed 1 (dB)
+     - From 15c5634, mean (dB)
+     - From tt, seed 1 (dB)
+     - From tt, mean (dB)
+   * - none
+     - 57.08
+     - 57.37
+     - 57.08
+     - 57.37
+   * - alpha
+     - 57.30
+     - 57.51
+     - 57.86
+     - 57.57
+   * - OTA gain and bandwidth
+     - 57.88
+     - 57.40
+     - 57.25
+     - 57.63
+   * - RC products
+     - 57.84
+     - 57.42
+     - 58.74
+     - 59.49
+   * - summer gain and bandwidth
+     - 56.82
+     - 57.40
+     - 57.29
+     - 57.76
+   * - DAC full scale
+     - 57.25
+     - 57.30
+     - 57.09
+     - 57.32
+   * - unit currents
+     - 58.07
+     - 57.80
+     - 57.70
+     - 57.56
+   * - thresholds
+     - 58.21
+     - 58.14
+     - 57.01
+     - 57.55
+   * - ota1 offset
+     - 57.22
+     - 57.38
+     - 57.36
+     - 57.34
+   * - input noise
+     - 57.08
+     - 57.44
+     - 57.77
+     - 57.59
+   * - all (commit 15c5634)
+     - 58.32
+     - 58.44
+     -
+     -
+
+The draw of commit 15c5634 gave back 0.8 dB of the mean through the thresholds and 0.4 dB through
+the unit currents, and alpha only 0.1 dB. Against tt, the RC products (1.235 of nominal at
+slow_hot) cost 2.1 dB and no other group more than 0.4 dB. With ideal thresholds the same
+parameters read 59.41 dB (mean 59.71 dB), so the thresholds took 2.3 dB at slow_hot, and with no
+mismatch at all 60.05 dB (mean 60.74 dB).
+
+The threshold search at slow_hot over mismatch seeds 1 to 12 (84 thresholds, a script made for
+this analysis and not kept) read a comparator offset of 9.6 mV sigma, above the 8 mV that the
+architecture allows. With the mismatch of the four preamplifier devices switched off it read
+7.2 mV, and with that of the latch 6.4 mV, so each part gave about 7 mV. The preamplifier's gain
+was only 1.3 at slow_hot and 1.5 at tt (operating point of one comparator), so the latch input
+pair of 3 um / 0.2 um (5.0 mV a device) reached the input nearly in full. The ladder and the
+preamplifier loads gave less than 1 mV.
+
+The comparator was changed in steps, each run through the model testbench at slow_hot and the
+same threshold search, and some were run through the nominal threshold search at slow_cold and
+the dc testbench at slow_cold_fast_rc (runs made for this analysis and not kept). The table gives
+the preamplifier pairs, the latch input pair, the offset sigma and summer bandwidth at slow_hot,
+the error of the nominal thresholds of comparators 1 and 7 at slow_cold, and the model's peak
+SNDR at seed 1 and over 24 seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pairs
+     - Latch pair
+     - Sigma (mV)
+     - Summer (MHz)
+     - Outer error (mV)
+     - Seed 1 (dB)
+     - Mean (dB)
+   * - 4 um / 0.5 um
+     - 3 um / 0.2 um
+     - 9.6
+     - 540
+     - 2.25
+     - 57.08
+     - 57.37
+   * - 16 um / 0.5 um
+     - 3 um / 0.2 um
+     - 8.0
+     - 441
+     - not run
+     - 58.75
+     - 58.57
+   * - 16 um / 0.5 um
+     - 4.5 um / 0.3 um
+     - 6.5
+     - 441
+     - not run
+     - 58.55
+     - 58.49
+   * - 12 um / 0.5 um
+     - 4.5 um / 0.3 um
+     - 6.4
+     - 470
+     - 10.75
+     - 58.25
+     - 58.55
+   * - 12 um / 0.5 um
+     - 6 um / 0.4 um
+     - 5.8
+     - 470
+     - not run
+     - 58.17
+     - 58.51
+   * - 6 um / 0.75 um
+     - 6 um / 0.4 um
+     - 6.7
+     - 499
+     - 3.25
+     - 57.63
+     - 58.11
+   * - 8 um / 1 um
+     - 6 um / 0.4 um
+     - 6.4
+     - 448
+     - 1.75
+     - 58.23
+     - 58.52
+   * - 4 um / 0.5 um
+     - 6 um / 0.4 um
+     - 7.8
+     - 539
+     - not run
+     - 56.87
+     - 57.33
+
+Three of these were taken as attempts, and none was kept.
+
+- Pairs of 12 um / 0.5 um with a latch pair of 4.5 um / 0.3 um. The wider pairs raise the
+  preamplifier's gain from 1.5 to 2.1 at tt, but they run at a gm/ID of about 16, where a pair is
+  no longer linear over the +-0.17 V of the outer thresholds. The nominal thresholds of
+  comparators 1 and 7 moved 10.75 mV inward at slow_cold, and t arrived 1.091 ns after clk for
+  7 mV of overdrive at comparator 1, against 0.924 ns (tarrival testbench).
+- Pairs of 8 um / 1 um, which keep the W/L of 8 and with it a gm/ID near 11 and the linear range,
+  with a latch pair of 6 um / 0.4 um (commit 0d56a87, reverted). The preamplifier's gain stays at
+  1.6 at tt and 1.3 at slow_hot, and t arrived up to 0.945 ns after clk. Four times the gate area
+  on the summer's outputs cut its bandwidth at slow_hot from 540 to 448 MHz, and at
+  slow_cold_fast_rc the dc testbench read a quantizer peak of 1.566 FS at -0.5 FS and 1.702 FS at
+  +0.5 FS, against 1.231 and 1.153 FS with the present comparator, so the listed miss of that
+  crossing grew by more than a tenth.
+- The latch pair of 6 um / 0.4 um alone, which leaves the summer's load as it is. The quantizer
+  peak at slow_cold_fast_rc read 1.081 and 1.152 FS, but the offset fell only to 7.8 mV and the
+  model read 56.87 dB, 57.33 dB over 24 seeds.
+
+The preamplifier's gain is gm/ID times half the drop across its load, so the architecture's gain
+of at least 5 would need a higher gm/ID, which costs the linear range, or a larger drop, which
+the 1.08 V supply does not leave. An offset well under 8 mV at slow_hot thus needs larger input
+pairs, and the summer must then drive them without losing bandwidth. That has not been tried.
+model_sndr stays open at 57.08 dB, and the planted fault aimed at it with it. With the pairs of
+8 um / 1 um the model testbench read 48.41 dB with the fault applied.
+
 8 Crossed corners
 =================
 
@@ -565,12 +756,7 @@ crosses at only 0.26 to 0.40 MHz there: the pair's gm falls at 125 C and the uni
 saturation. A loop gain that holds up at 125 C without losing the gain margin at -40 C, or
 without the offset of larger currents, has not been found.
 
-The model takes its thresholds, unit currents and ota1 offset from one mismatch draw at a fixed
-seed, and the kit draws them in the order of the devices in each deck, so every device added to
-dac_ref moved every later draw. model_sndr fell from 58.32 dB (CI run of commit 15c5634) to
-57.39 dB at slow_hot. The present block parameters read 57.93 dB on the previous draw, and the
-previous parameters 57.08 dB on the present draw, while alpha alone moves the figure by 0.7 dB
-when it changes by 3e-5 Ts. The row stands in signoff/pending, and with it the planted fault
-that is aimed at it. The static deck of the model also logged a singular matrix during gmin
-stepping at tt and slow_hot; a 1 TOhm shunt on every node removed it, and the model now gives
-parameters at fast_cold too.
+The devices added to dac_ref moved the mismatch draw of the model bench and cost model_sndr
+about 1 dB at slow_hot (section 7.5). The static deck of the model also logged a singular matrix
+during gmin stepping at tt and slow_hot; a 1 TOhm shunt on every node removed it, and the model
+now gives parameters at fast_cold too.

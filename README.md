@@ -93,10 +93,9 @@ after 679, 563, 677 and 713 ns and the fast array's after 593 to 703 ns. At the 
 process, supply and passives it reads up to 1.40 us (crossing_dac_start in signoff/pending).
 
 The model bench gave parameters and figures at all four corners. model_sndr reads 57.1 dB at
-slow_hot on one mismatch draw at a fixed seed, which moved with the devices added to dac_ref
-(stork-delta design failures, section 9.1), and with alpha 0.005 Ts later since the cancellation
-devices were narrowed (section 6.4), so the row and the planted fault aimed at it stand in
-signoff/pending.
+slow_hot, so the row and the planted fault aimed at it stand in signoff/pending. The comparator
+thresholds cost 2.3 dB there, and larger comparator input pairs, tried three ways, slowed the
+summer or missed elsewhere (stork-delta design failures, section 7.5).
 
 The tone record reads 56.0, 54.2, 57.9 and 59.7 dB at tt, slow_hot, slow_cold and fast_cold (swing
 testbench), and the model run closed loop on the same records reads 58.0, 53.4, 60.1 and 60.2 dB.
@@ -158,8 +157,8 @@ offset, a threshold search of the seven comparators, the seven unit currents and
 62.1 dB and an IM3 of 73.6, 68.8, 77.4 and 69.8 dBc at tt, slow_hot, slow_cold and fast_cold. The
 thresholds, unit currents and ota1 offset are one mismatch draw at a fixed seed, and the kit draws
 them in the order of the devices in each deck, so any device added to a block ahead of them moves
-the draw. One draw decides model_sndr, and the draw and alpha move it by tenths of a dB
-(stork-delta design failures, sections 6.4 and 9.1). The estimated input noise of 132 to 176 uV rms
+the draw. At slow_hot the thresholds of that draw lie up to 12.7 mV from ideal, and with ideal
+thresholds the model reads 59.4 dB (stork-delta design failures, section 7.5). The estimated input noise of 132 to 176 uV rms
 exceeds the 131 uV of the noise budget, mostly from the common-mode returns of dac_ref, and a
 quieter return was tried and not kept (stork-delta design failures, section 7.4).
 
