@@ -532,8 +532,9 @@ this analysis and not kept) read a comparator offset of 9.6 mV sigma, above the 
 architecture allows. With the mismatch of the four preamplifier devices switched off it read
 7.2 mV, and with that of the latch 6.4 mV, so each part gave about 7 mV. The preamplifier's gain
 was only 1.3 at slow_hot and 1.5 at tt (operating point of one comparator), so the latch input
-pair of 3 um / 0.2 um (5.0 mV a device) reached the input nearly in full. The ladder and the
-preamplifier loads gave less than 1 mV.
+pair of 3 um / 0.2 um (5.0 mV a device) reached the input nearly in full. On the pairs of
+16 um / 0.5 um of the next table, switching off the mismatch of the ladder or of the
+preamplifier loads left the figure at 8.3 and 8.0 mV, against 8.0 mV with both.
 
 The comparator was changed in steps, each run through the model testbench at slow_hot and the
 same threshold search, and some were run through the nominal threshold search at slow_cold and

@@ -40,8 +40,9 @@ Every block is a hand-written SPICE subcircuit in circuits/. The clock, the supp
 ## 2. Results
 
 The figures below come from one run of `.ci/run` in a fresh clone of commit 05f99ab, made on
-2026-12-22 with HOME unset, which ran `signoff run` on both configurations and exited 0. Later
-commits change only documents and the project's own pending rows. Every whole-modulator row
+2026-12-22 with HOME unset, which ran `signoff run` on both configurations and exited 0. The CI
+run of commit d3f50b9, whose circuits and testbenches are those of commit 05f99ab, gave the same
+figures. Every whole-modulator row
 is simulated on the schematic netlists of the transistors with estimated wire loads, every
 testbench that holds dac_main simulates its extracted netlist (capacitance only), and the model
 rows come from the Python model on block parameters that the same run simulated. The modulator's
@@ -195,7 +196,11 @@ used 9608 s of CPU in all: 9291 s for the modulator's sign-off (including the pl
 for the drawn array's, 25 s for the build and 46 s for the tests. Spread over two cores that
 projects to 80 minutes, within the 120-minute limit and 1392 s under the 11000 s budget. The CI run
 of commit a03f429, which changes only documents, gave the same figures with 10307 s, and that of
-commit 4877621, also alone on the machine, 11227 s, over the budget. A whole-modulator tone run of
+commit 4877621, also alone on the machine, 11227 s, over the budget. The CI run of commit d3f50b9,
+alone on the machine, used 21024 s of CPU and 3555 s of wall time, which projects to 175 minutes
+on two cores, over the limit (listed in signoff/pending). Every simulation in it took about twice
+the CPU time of the same simulation in the run of commit 05f99ab: a tone run 983 to 1098 s, and
+the model bench 100 to 182 s a corner. A whole-modulator tone run of
 300 cycles took 449 to 517 s of CPU in the swing testbench, and the model bench 63 to 92 s a corner
 for its block simulations and about 1 s for the model. signoff logs no CPU time for the deck
 testbenches (dc, startup, tone, the block testbenches), so their share of the 9291 s, and where the
