@@ -40,17 +40,16 @@ Every block is a hand-written SPICE subcircuit in circuits/. The clock, the supp
 ## 2. Results
 
 The figures below come from one run of `.ci/run` in a fresh clone of commit 05f99ab, made on
-2026-12-22 with HOME unset, which ran `signoff run` on both configurations and exited 0. The CI
-run of commit d3f50b9, whose circuits and testbenches are those of commit 05f99ab, gave the same
-figures. Every whole-modulator row
-is simulated on the schematic netlists of the transistors with estimated wire loads, every
-testbench that holds dac_main simulates its extracted netlist (capacitance only), and the model
-rows come from the Python model on block parameters that the same run simulated. The modulator's
-verdict was SIGNOFF OPEN, with 26 of 29 rows met and every failure on the pending list. Two of the
-three planted faults were caught, and the third, aimed at model_sndr, is listed as pending because
-that row misses without it. dac_main's verdict was SIGNOFF PASS (zero DRC errors in the kit's deck,
-LVS match, layout fault caught). The datasheet gives the same figures per corner with their
-curves.
+2026-12-22 with HOME unset, which ran `signoff run` on both configurations and exited 0. The CI run
+of commit d3f50b9, whose circuits and testbenches are those of commit 05f99ab, gave the same
+figures. Every whole-modulator row is simulated on the schematic netlists of the transistors with
+estimated wire loads, every testbench that holds dac_main simulates its extracted netlist
+(capacitance only), and the model rows come from the Python model on block parameters that the same
+run simulated. The modulator's verdict was SIGNOFF OPEN, with 26 of 29 rows met and every failure
+on the pending list. Two of the three planted faults were caught, and the third, aimed at
+model_sndr, is listed as pending because that row misses without it. dac_main's verdict was SIGNOFF
+PASS (zero DRC errors in the kit's deck, LVS match, layout fault caught). The datasheet gives the
+same figures per corner with their curves.
 
 ### 2.1 Rows of the specification
 
@@ -159,9 +158,10 @@ offset, a threshold search of the seven comparators, the seven unit currents and
 thresholds, unit currents and ota1 offset are one mismatch draw at a fixed seed, and the kit draws
 them in the order of the devices in each deck, so any device added to a block ahead of them moves
 the draw. At slow_hot the thresholds of that draw lie up to 12.7 mV from ideal, and with ideal
-thresholds the model reads 59.4 dB (stork-delta design failures, section 7.5). The estimated input noise of 132 to 176 uV rms
-exceeds the 131 uV of the noise budget, mostly from the common-mode returns of dac_ref, and a
-quieter return was tried and not kept (stork-delta design failures, section 7.4).
+thresholds the model reads 59.4 dB (stork-delta design failures, section 7.5). The estimated input
+noise of 132 to 176 uV rms exceeds the 131 uV of the noise budget, mostly from the common-mode
+returns of dac_ref, and a quieter return was tried and not kept (stork-delta design failures,
+section 7.4).
 
 The swing testbench compares the integrators' peak swing of the transistor tone record with the
 model run closed loop on the same input. x1 differs by 2.9% at slow_cold and 6.9% at tt, within the
@@ -200,7 +200,7 @@ commit 4877621, also alone on the machine, 11227 s, over the budget. The CI run 
 alone on the machine, used 21024 s of CPU and 3555 s of wall time, which projects to 175 minutes
 on two cores, over the limit (listed in signoff/pending). Every simulation in it took about twice
 the CPU time of the same simulation in the run of commit 05f99ab: a tone run 983 to 1098 s, and
-the model bench 100 to 182 s a corner. A whole-modulator tone run of
+the model bench 100 to 182 s a corner. In that of commit 05f99ab a whole-modulator tone run of
 300 cycles took 449 to 517 s of CPU in the swing testbench, and the model bench 63 to 92 s a corner
 for its block simulations and about 1 s for the model. signoff logs no CPU time for the deck
 testbenches (dc, startup, tone, the block testbenches), so their share of the 9291 s, and where the
